@@ -1,4 +1,5 @@
 scalvo ac response at codes 0 and 63
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice
@@ -6,21 +7,22 @@ Vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-save all @m.xdut.xcore.xmbleed_p.msky130_fd_pr__pfet_01v8_lvt[vdsat]
 
 * code 63: operating point and headroom
 alterparam code=63
 reset
 op
 let tail_node = v(xdut.xcore.tail)
-let bleed_margin = v(vdd) - v(xdut.core_outp) - abs(@m.xdut.xcore.xmbleed_p.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+let bleed_vsd = v(vdd) - v(xdut.core_outp)
+let bleed_vsg = v(vdd) - v(xdut.vgc)
 let cmfb_vds_p = v(xdut.xcore.cmfb_drain_p) - v(xdut.xcore.cmfb_source)
 let cmfb_vds_n = v(xdut.xcore.cmfb_drain_n) - v(xdut.xcore.cmfb_source)
 let follower_bias_vsd = v(vdd) - v(xdut.xbuf.vb)
 let core_cm = (v(xdut.core_outp) + v(xdut.core_outn))/2
 let output_cm = (v(outp) + v(outn))/2
 echo "tail_node_v = $&tail_node"
-echo "bleed_vsd_minus_vdsat_v = $&bleed_margin"
+echo "bleed_vsd_v = $&bleed_vsd"
+echo "bleed_vsg_v = $&bleed_vsg"
 echo "cmfb_pair_vds_p_v = $&cmfb_vds_p"
 echo "cmfb_pair_vds_n_v = $&cmfb_vds_n"
 echo "follower_bias_vsd_v = $&follower_bias_vsd"

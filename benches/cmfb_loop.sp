@@ -1,4 +1,5 @@
 scalvo gain core cmfb loop gain at codes 0 and 63
+.include $ROOT/benches/scalvo_probed.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice
@@ -10,16 +11,16 @@ set num_threads=1
 foreach code 0 63
   alterparam code=$code
   reset
-  alter @v.xdut.xcore.vloop[acmag]=1
-  alter @i.xdut.xcore.iloop[acmag]=0
+  alter @v.xdut.vcmfb_loop[acmag]=1
+  alter @i.xdut.icmfb_loop[acmag]=0
   alter @vsrc_p[acmag]=0
   alter @vsrc_n[acmag]=0
   ac dec 20 1 1e10
-  wrdata loop_voltage_$code v(xdut.xcore.loop_drv) i(v.xdut.xcore.vloop)
-  alter @v.xdut.xcore.vloop[acmag]=0
-  alter @i.xdut.xcore.iloop[acmag]=1
+  wrdata loop_voltage_$code v(xdut.trim_drive) i(v.xdut.vcmfb_loop)
+  alter @v.xdut.vcmfb_loop[acmag]=0
+  alter @i.xdut.icmfb_loop[acmag]=1
   ac dec 20 1 1e10
-  wrdata loop_current_$code v(xdut.xcore.loop_drv) i(v.xdut.xcore.vloop)
+  wrdata loop_current_$code v(xdut.trim_drive) i(v.xdut.vcmfb_loop)
 end
 .endc
 .end

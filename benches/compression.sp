@@ -1,4 +1,5 @@
 scalvo output 1 db compression at code 63 and 10 mhz
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 Vdd vdd 0 {vdd}

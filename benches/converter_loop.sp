@@ -1,4 +1,5 @@
 scalvo exponential converter loop gain at codes 0 and 63
+.include $ROOT/benches/scalvo_probed.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice
@@ -10,16 +11,16 @@ set num_threads=1
 foreach code 0 63
   alterparam code=$code
   reset
-  alter @v.xdut.xconv.vloop[acmag]=1
-  alter @i.xdut.xconv.iloop[acmag]=0
+  alter @v.xdut.vconverter_loop[acmag]=1
+  alter @i.xdut.iconverter_loop[acmag]=0
   alter @vsrc_p[acmag]=0
   alter @vsrc_n[acmag]=0
   ac dec 20 1 1e10
-  wrdata loop_voltage_$code v(xdut.xconv.loop_drv) i(v.xdut.xconv.vloop)
-  alter @v.xdut.xconv.vloop[acmag]=0
-  alter @i.xdut.xconv.iloop[acmag]=1
+  wrdata loop_voltage_$code v(xdut.vgc_drive) i(v.xdut.vconverter_loop)
+  alter @v.xdut.vconverter_loop[acmag]=0
+  alter @i.xdut.iconverter_loop[acmag]=1
   ac dec 20 1 1e10
-  wrdata loop_current_$code v(xdut.xconv.loop_drv) i(v.xdut.xconv.vloop)
+  wrdata loop_current_$code v(xdut.vgc_drive) i(v.xdut.vconverter_loop)
 end
 .endc
 .end

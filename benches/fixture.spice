@@ -1,5 +1,4 @@
 * top cell, bias pin, adc load and 1 kohm control drive
-.include $ROOT/spice/scalvo.spice
 xdut vdd 0 inp inn outp outn ibias pd g5 g4 g3 g2 g1 g0 scalvo
 Ibias 0 ibias 20u
 Cload_p outp 0 0.5p

@@ -1,4 +1,5 @@
 scalvo gain at 10 mhz over 16 codes
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice

@@ -1,4 +1,5 @@
 scalvo output offset at code 63 with 10 mv dc at the input
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 Vdd vdd 0 {vdd}

@@ -1,4 +1,5 @@
 scalvo supply power at code 63
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice

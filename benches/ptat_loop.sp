@@ -1,4 +1,5 @@
 scalvo ptat generator loop gain at codes 0 and 63
+.include $ROOT/benches/scalvo_probed.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice
@@ -10,16 +11,16 @@ set num_threads=1
 foreach code 0 63
   alterparam code=$code
   reset
-  alter @v.xdut.xptat.vloop[acmag]=1
-  alter @i.xdut.xptat.iloop[acmag]=0
+  alter @v.xdut.vptat_loop[acmag]=1
+  alter @i.xdut.iptat_loop[acmag]=0
   alter @vsrc_p[acmag]=0
   alter @vsrc_n[acmag]=0
   ac dec 20 1 1e10
-  wrdata loop_voltage_$code v(xdut.xptat.loop_drv) i(v.xdut.xptat.vloop)
-  alter @v.xdut.xptat.vloop[acmag]=0
-  alter @i.xdut.xptat.iloop[acmag]=1
+  wrdata loop_voltage_$code v(xdut.vgp_drive) i(v.xdut.vptat_loop)
+  alter @v.xdut.vptat_loop[acmag]=0
+  alter @i.xdut.iptat_loop[acmag]=1
   ac dec 20 1 1e10
-  wrdata loop_current_$code v(xdut.xptat.loop_drv) i(v.xdut.xptat.vloop)
+  wrdata loop_current_$code v(xdut.vgp_drive) i(v.xdut.vptat_loop)
 end
 .endc
 .end

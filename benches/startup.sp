@@ -1,4 +1,5 @@
 scalvo ptat start-up from a 0 v supply ramp
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice

@@ -1,4 +1,5 @@
 scalvo gain drift from -40 to 125 c
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 .include $ROOT/benches/code.spice
 .include $ROOT/benches/source_ac.spice

@@ -1,4 +1,4 @@
-.subckt exponential_converter vdd vss pd pd_b vgp i_converter dac_out dac_dump itail vgc
+.subckt exponential_converter vdd vss pd_b vgp i_converter dac_out dac_dump itail vgc_drive vgc
 
 * reference and output pnp
 XQref0 vss dac_out ref_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 0.25 ua a unit at every code
@@ -35,14 +35,38 @@ XMtail ota_tail i_converter vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=
 * ota
 * vgc reaches vdd - 0.17 v at ff_hot and code 0, so the load runs in weak inversion to stay saturated there
 * out_emitter drives the diode side, so a rising vgc lowers the forced current
-XMin_out ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ weak inversion, l=4 for gain
-XMin_ref loop_drv ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=80 l=4 nf=8 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ matches in_out
-XMload_diode ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ weak inversion
-XMload loop_drv ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=4 nf=8 ad=18.56 as=18.56 pd=128.58 ps=128.58 $ matches the diode
-
-* loop probe
-Vloop vgc loop_drv 0
-Iloop loop_drv vss 0
+XMin_out0 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ eight fingers, weak inversion, l=4 for gain
+XMin_out1 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_out2 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_out3 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_out4 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_out5 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_out6 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_out7 ota_mirror out_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref0 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ matches in_out
+XMin_ref1 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref2 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref3 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref4 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref5 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref6 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMin_ref7 vgc_drive ref_emitter ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XMload_diode0 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ eight fingers, weak inversion
+XMload_diode1 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_diode2 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_diode3 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_diode4 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_diode5 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_diode6 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload_diode7 ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload0 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches the diode
+XMload1 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload2 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload3 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload4 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload5 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload6 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMload7 vgc_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * compensation
 XCcomp vdd vgc sky130_fd_pr__cap_mim_m3_1 w=35 l=35 $ 2.4 pf, dominant pole on vgc for code 0

@@ -1,4 +1,4 @@
-.subckt ptat_source vdd vss pd pd_b i_ptat vgp ip_input ip_core
+.subckt ptat_source vdd vss pd pd_b i_ptat vgp_drive vgp ip_input ip_core
 
 * bipolar core
 XQ1 vss vss ptat_e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit, the converter's cell
@@ -120,13 +120,9 @@ XMtail ota_tail tail_bias vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=2 ad=4
 * ptat_r drives the diode side, so the loop through the larger branch impedance is negative
 * 1 mv at the pair input moves the gain range by 2.4 % at -40 c, so the pair and the loads are sized for matching
 XMin_r ota_mirror ptat_r ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=8 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ 0.15 mv offset sigma, weak inversion for tail room
-XMin_e loop_drv ptat_e1 ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=8 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ matches in_r
+XMin_e vgp_drive ptat_e1 ota_tail vss sky130_fd_pr__nfet_01v8_lvt w=320 l=8 nf=16 ad=92.8 as=92.8 pd=640.58 ps=640.58 $ matches in_r
 XMload_diode ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ unit density, so its drain sits at vgp
-XMload loop_drv ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode
-
-* loop probe
-Vloop vgp loop_drv 0
-Iloop loop_drv vss 0
+XMload vgp_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode
 
 * start-up
 * sense rises once the core conducts, because one unit outruns a sink of about 0.16 ua from i_ptat
