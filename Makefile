@@ -2,7 +2,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADERS := $(CORNERS:%=build/sweeps/%.spice)
 
-.PHONY: test unit signoff chain sweeps device-table core-gain clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents clean
 
 test: unit signoff
 
@@ -19,11 +19,13 @@ chain:
 	signoff sim signoff/scalvo.toml linearity --corner tt
 	signoff sim signoff/scalvo.toml chain --corner tt
 
-sweeps: device-table core-gain
+sweeps: device-table core-gain core-currents
 
 device-table: sweeps/device_table.txt
 
 core-gain: sweeps/core_gain.txt
+
+core-currents: sweeps/core_currents.txt
 
 build/sweeps/%.spice: sweeps/corner_header.py
 	@mkdir -p build/sweeps
@@ -43,6 +45,16 @@ sweeps/device_table.txt: sweeps/device_table.py $(HEADERS)
 sweeps/core_gain.txt: sweeps/core_gain.sp build/sweeps/tt.spice spice/gain_core.spice
 	ngspice -b sweeps/core_gain.sp > build/sweeps/core_gain.log 2>&1 || (cat build/sweeps/core_gain.log; exit 1)
 	@test -s $@
+
+sweeps/core_currents.txt: sweeps/core_currents.py $(HEADERS) spice/gain_core.spice
+	@echo "Made by make core-currents (sweeps/core_currents.py) from the schematic of every block, at codes 0 and 63. Currents in uA, summed over each branch's fingers; the trim share is the trim's part of one side's source current." > $@.tmp
+	@echo "" >> $@.tmp
+	@echo "| corner | code | tail | pedestal | pair half | cancel half | bleed p | bleed n | pedestal bleed | trim p | trim n | trim share p (%) | trim share n (%) |" >> $@.tmp
+	@echo "|---|---|---|---|---|---|---|---|---|---|---|---|---|" >> $@.tmp
+	@for corner in $(CORNERS); do \
+	  python3 sweeps/core_currents.py $$corner build/sweeps/$$corner.spice spice/gain_core.spice build/sweeps/core_currents_$$corner >> $@.tmp || exit 1; \
+	done
+	@mv $@.tmp $@
 
 clean:
 	rm -rf build
