@@ -1,8 +1,10 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADERS := $(CORNERS:%=build/sweeps/%.spice)
+CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
+CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
 
-.PHONY: test unit signoff chain sweeps device-table core-gain core-currents clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings clean
 
 test: unit signoff
 
@@ -26,6 +28,8 @@ device-table: sweeps/device_table.txt
 core-gain: sweeps/core_gain.txt
 
 core-currents: sweeps/core_currents.txt
+
+crossings: sweeps/crossings.txt
 
 build/sweeps/%.spice: sweeps/corner_header.py
 	@mkdir -p build/sweeps
@@ -54,6 +58,21 @@ sweeps/core_currents.txt: sweeps/core_currents.py $(HEADERS) spice/gain_core.spi
 	@for corner in $(CORNERS); do \
 	  python3 sweeps/core_currents.py $$corner build/sweeps/$$corner.spice spice/gain_core.spice build/sweeps/core_currents_$$corner >> $@.tmp || exit 1; \
 	done
+	@mv $@.tmp $@
+
+# each bench's runs go one corner after another, since runs of one bench share a folder
+build/crossings/%.txt: sweeps/crossings.toml $(wildcard spice/*.spice) benches/%.sp
+	@mkdir -p build/crossings
+	@rm -f $@.tmp
+	@for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 || { tail -20 build/crossings/$*.$$corner.log; exit 1; }; \
+	  grep -E '^row ' build/crossings/$*.$$corner.log >> $@.tmp || { echo "no row printed by $* at $$corner" >&2; exit 1; }; \
+	done
+	@mv $@.tmp $@
+
+sweeps/crossings.txt: $(CROSSING_BENCHES:%=build/crossings/%.txt)
+	@echo "Made by make crossings (signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0 for each bench and crossing) on the schematic of every block. Each line is the sign-off command's own row line." > $@.tmp
+	@for bench in $(CROSSING_BENCHES); do echo "" >> $@.tmp; echo "$$bench:" >> $@.tmp; sed 's/^/    /' build/crossings/$$bench.txt >> $@.tmp; done
 	@mv $@.tmp $@
 
 clean:

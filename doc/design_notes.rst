@@ -39,10 +39,13 @@ converter's reference. The PTAT OTA pair is w = 320, l = 8 um and its loads w = 
 The loop's input error is 0.23 to 0.26 mV sigma (0.77 mV at 3 sigma) over 30 seeds, within the
 1 mV budget that review case S1 asks for.
 
-Each feedback loop carries a loop-break probe, a 0 V source ``Vloop`` in series with the driven
-gate line and a 0 A source ``Iloop`` from the driving node to vss. Both carry nothing in normal
-operation. The loop benches excite them with ``alter`` and compute the loop gain by Tian's method,
-because ngspice cannot reach inside a subcircuit to break a loop from the bench.
+Each feedback loop is broken at two ports of its block, the node that the amplifier drives and
+the gate line that it feeds (``vgp_drive`` and ``vgp`` of ptat_source, ``vgc_drive`` and ``vgc`` of
+exponential_converter, ``trim_drive`` and ``trim_gate`` of gain_core). The top cell joins each pair
+with a wire, so no block holds an ideal element. The loop benches include a copy of the top cell,
+``benches/scalvo_probed.spice``, that joins each pair through a 0 V source in series and a 0 A
+source in shunt, and compute the loop gain by Tian's method. The unit test
+``tests/test_probed_top.py`` holds that copy to the instances of the top cell.
 
 Bias and input stage
 --------------------
@@ -172,7 +175,7 @@ Open case
 **Range drift under mismatch.** The row ``range_drift_mismatch`` (mean plus 3 sigma of the gain
 range's change from -40 to 125 C over 30 seeds, at most 0.5 dB) is not met. Each attempt below
 was measured on the schematic with the temperature bench and 30 seeds at ss_cold, the worst
-corner, in a whole ``signoff run`` for attempts 1 and 3 and in ``signoff sim`` for attempt 2.
+corner, in a whole ``signoff run`` for attempts 1 and 3 and in ``signoff sim`` for attempts 2 and 4.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +196,10 @@ corner, in a whole ``signoff run`` for attempts 1 and 3 and in ``signoff sim`` f
      - cancel pair, pedestal of 7.5 uA PTAT and 7.5 uA constant
      - 0.42 dB
      - 0.70 dB
+   * - 4
+     - unit fingers throughout the core, bleeds at 48 units a side, pedestal at whole fingers
+     - 0.32 dB
+     - 0.66 dB
 
 The nominal drift moves by about 0.5 dB between ss_cold and ff_cold, and no mix of PTAT and
 constant pedestal centres it at every process corner (10 uA PTAT and 5 uA constant gives 0.13 dB
