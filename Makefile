@@ -1,10 +1,11 @@
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADERS := $(CORNERS:%=build/sweeps/%.spice)
+PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
 
-.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings layout layout-png clean
 
 test: unit signoff
 
@@ -12,7 +13,7 @@ unit:
 	python3 -m unittest discover -s tests -v
 
 # the pending list goes first, so that the verdict stays the last line
-signoff:
+signoff: layout
 	@echo "signoff/pending:"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -74,6 +75,19 @@ sweeps/crossings.txt: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@echo "Made by make crossings (signoff sim sweeps/crossings.toml BENCH --corner CORNER --samples 0 for each bench and crossing) on the schematic of every block. Each line is the sign-off command's own row line." > $@.tmp
 	@for bench in $(CROSSING_BENCHES); do echo "" >> $@.tmp; echo "$$bench:" >> $@.tmp; sed 's/^/    /' build/crossings/$$bench.txt >> $@.tmp; done
 	@mv $@.tmp $@
+
+layout: build/layout/exponential_converter.gds build/layout/gain_core.gds
+
+build/layout/exponential_converter.gds: layout/exponential_converter.py layout/draw.py
+	$(PYTHON_EXE) layout/exponential_converter.py
+
+build/layout/gain_core.gds: layout/gain_core.py layout/draw.py
+	$(PYTHON_EXE) layout/gain_core.py
+
+layout-png: doc/exponential_converter.png doc/gain_core.png
+
+doc/%.png: build/layout/%.gds layout/render.py
+	$(PYTHON_EXE) layout/render.py $*
 
 clean:
 	rm -rf build

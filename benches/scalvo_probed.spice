@@ -19,10 +19,11 @@ Icmfb_loop trim_drive vss 0
 
 * estimated wire load
 * signal nets are short hops between neighbours, bias lines cross the floorplan
+* the core outputs keep only the hop to the buffer and its side, since the drawn core's own wiring is extracted
 Cw_in_outp in_outp vss 20f
 Cw_in_outn in_outn vss 20f
-Cw_core_outp core_outp vss 20f
-Cw_core_outn core_outn vss 20f
+Cw_core_outp core_outp vss 10f
+Cw_core_outn core_outn vss 10f
 Cw_vgp vgp vss 50f
 Cw_vgc vgc vss 50f
 Cw_itail itail vss 30f
