@@ -1,4 +1,5 @@
 scalvo whole chain from power-up, code 0 then code 63 with a 10 mhz tone
+.include $ROOT/spice/scalvo.spice
 .include $ROOT/benches/fixture.spice
 
 * vdd ramps over 1 us with pd high, pd is released at 1.5 us and the code steps 0 to 63 at 7 us
@@ -21,12 +22,13 @@ Rsrc_n src_n inn 500
 
 .control
 set num_threads=1
-save outp outn g5_drive vdd
+save outp outn g5_drive pd_drive vdd
 tran 0.5n 9u 0 0.5n uic
-linearize outp outn g5_drive
+linearize outp outn g5_drive pd_drive
 let out = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2
 let msb = v(g5_drive)
-wrdata chain.dat out cm msb
+let power_down = v(pd_drive)
+wrdata chain.dat out cm msb power_down
 .endc
 .end

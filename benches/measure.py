@@ -4,6 +4,7 @@ A missing, short or garbled file raises MeasureError, and the script exits non-z
 """
 
 import argparse
+import bisect
 import cmath
 import math
 import os
@@ -202,6 +203,61 @@ def one_db_point(input_amplitudes, output_amplitudes):
     raise MeasureError(f"no 1 dB compression up to {pairs[-1][0]:.3g} V in, {drops[-1]:.2f} dB reached")
 
 
+def falling_edge(time, signal):
+    """First time the signal falls through half its highest level."""
+    high = max(signal)
+    if high <= 0.5:
+        raise MeasureError("the drive never goes high")
+    half = high / 2
+    for k in range(1, len(time)):
+        if signal[k - 1] >= half > signal[k]:
+            share = (signal[k - 1] - half) / (signal[k - 1] - signal[k])
+            return time[k - 1] + share * (time[k] - time[k - 1])
+    raise MeasureError("the drive never falls")
+
+
+def envelope(time, signal, frequency, start, stop):
+    """Tone amplitude in one-period windows sliding by a quarter period, stamped at each window's centre."""
+    period = 1 / frequency
+    shift = period / 4
+    count = int(math.floor((stop - start - period) / shift + 1e-6)) + 1
+    if count < 1:
+        raise MeasureError("the span is shorter than one period")
+    centres, amplitudes = [], []
+    for k in range(count):
+        low = start + k * shift
+        first = max(bisect.bisect_left(time, low) - 1, 0)
+        last = min(bisect.bisect_right(time, low + period) + 1, len(time))
+        centres.append(low + period / 2)
+        amplitudes.append(fundamental(time[first:last], signal[first:last], frequency, low, low + period))
+    return centres, amplitudes
+
+
+def wakeup(time, signal, frequency, release, settled_start, settled_stop, tolerance_db=1.0):
+    """Time from release until the tone stays within tolerance_db of its amplitude over the settled
+    window, and the highest amplitude on the way there against it in dB."""
+    settled = fundamental(time, signal, frequency, settled_start, settled_stop)
+    if settled <= 0:
+        raise MeasureError("no settled tone")
+    centres, amplitudes = envelope(time, signal, frequency, release, settled_stop)
+    levels = [20 * math.log10(a / settled) if a > 0 else -math.inf for a in amplitudes]
+    outside = [k for k, level in enumerate(levels) if abs(level) > tolerance_db]
+    if any(centres[k] > settled_start for k in outside):
+        raise MeasureError("the tone is not settled in the window before the code step")
+    peak = max(levels)
+    if not outside:
+        return 0.0, peak
+    k = outside[-1]
+    # interpolate the crossing of the band edge between the last window outside and the next
+    edge = math.copysign(tolerance_db, levels[k])
+    if math.isinf(levels[k]):
+        crossing = centres[k + 1]
+    else:
+        share = (levels[k] - edge) / (levels[k] - levels[k + 1])
+        crossing = centres[k] + share * (centres[k + 1] - centres[k])
+    return crossing - release, peak
+
+
 def window_mean(time, signal, start, stop):
     inside = [y for t, y in zip(time, signal) if start <= t <= stop]
     if len(inside) < 10:
@@ -277,17 +333,21 @@ def bench_compression(folder):
 
 
 def bench_chain(folder):
-    time, out, cm, msb = read_real(os.path.join(folder, "chain.dat"), 3)
+    time, out, cm, msb, pd = read_real(os.path.join(folder, "chain.dat"), 4)
     high_level = max(msb)
     if high_level <= 0.5:
         raise MeasureError("the msb drive never rises, there is no code step")
     step = next(t for t, y in zip(time, msb) if y > high_level / 2)
     stop = time[-1]
     period = 1 / TONE_HZ
+    release = falling_edge(time, pd)
+    if release > step - 20 * period:
+        raise MeasureError("pd is released too close to the code step")
     low = fundamental(time, out, TONE_HZ, step - 10 * period, step)
     high = fundamental(time, out, TONE_HZ, stop - 10 * period, stop)
     if low <= 0 or high <= 0:
         raise MeasureError("no tone at the output")
+    wakeup_time, wakeup_peak = wakeup(time, out, TONE_HZ, release, step - 10 * period, step)
     # ringing: amplitude of each period after the step, against the settled amplitude
     peaks = []
     t = step + period
@@ -307,6 +367,8 @@ def bench_chain(folder):
         "step_overshoot_pct": 100 * overshoot,
         "step_cm_excursion_mv": 1000 * cm_excursion,
         "cm_shift_mv": 1000 * (cm_final - cm_before),
+        "wakeup_us": 1e6 * wakeup_time,
+        "wakeup_peak_db": wakeup_peak,
     }
 
 

@@ -156,8 +156,28 @@ device (w = 7.5 um, one finger) may not carry exactly 7.5 uA. Not corrected yet.
 with ``ngbehavior=hsa``, and a plain deck without it gave 0.08 V less output common mode at
 ff_hot. Block decks now use the same setting.
 
+**Cancel pair margin shown by no figure.** The loop gain near 0.2 that keeps the cancel pair from
+latching was a hand estimate, and device probes are lost once the core comes from an extracted
+layout. The ac bench drives a 1 uA differential current at 1 MHz into core_outp and core_outn, then
+one into the two cancel taps, and solves the half circuit for the load half, the output
+conductance of pair and bleeds, and the cancel transconductance, from node voltages alone, so it
+runs on the extracted core too. It prints ``core_load_kohm``, ``core_rout_ratio`` (differential output resistance over the two load
+halves, which goes to infinity at latch), ``core_device_rout_ratio`` and ``cancel_loop_gain``. At
+ff_cold, code 63, on the schematic, the loop gain is 0.159 nominal and 0.145 to 0.170 over 30
+seeds (sigma 0.0068), and the output resistance is 1.022 times the load, 1.004 to 1.028 over the
+seeds. The C-only extraction of the drawn core gives 0.159 and 1.022 as well.
+
 Benches
 -------
+
+**Inner nets reached from the bench.** A source in the bench joins an inner net such as
+``xdut.core_outp`` by its flattened name. A name that is not inside the instance, a port of the
+top cell or a slip of the pen, becomes a new floating node without a warning, and the cancel
+figures then stop the run with a divide error. The load taps must keep their names in the layout.
+
+**Figures moved between two runs of one deck.** The core was being rewritten while the wake-up was
+probed, and the chain range moved from 13.86 to 13.77 dB at tt with no change of ours. Probing
+runs compare against a copy of the cells taken at the start.
 
 **Temperature bench ran at the corner's own temperature.** ngspice's ``reset`` restores the
 deck's temperature, so an ``option temp`` placed before it was lost. The option now follows each
@@ -205,6 +225,104 @@ The nominal drift moves by about 0.5 dB between ss_cold and ff_cold, and no mix 
 constant pedestal centres it at every process corner (10 uA PTAT and 5 uA constant gives 0.13 dB
 at ss_cold but 0.36 dB at ff_cold, 0.64 dB with mismatch, in block decks). The row stays in
 ``signoff/pending``.
+
+**Wake-up overshoot.** After pd is released the code-0 tone rises far above its settled amplitude
+before it settles. The chain bench prints ``wakeup_us``, from the release (read from the pd drive)
+to the time after which the tone stays within 1 dB of its amplitude just before the code step,
+and ``wakeup_peak_db``, the highest one-period amplitude on the way against that amplitude. The
+figures below are from the schematic, ``signoff sim signoff/scalvo.toml chain --corner CORNER
+--schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - wakeup_us
+     - wakeup_peak_db
+     - range_db
+   * - tt
+     - 1.78
+     - 14.94
+     - 13.77
+   * - ss_cold
+     - 3.51
+     - 18.94
+     - 14.07
+   * - ss_hot
+     - 2.51
+     - 9.78
+     - 14.36
+   * - ff_cold
+     - 2.32
+     - 17.67
+     - 13.57
+   * - ff_hot
+     - 1.79
+     - 6.17
+     - 13.21
+
+The converter loop winds up. The pd clamp leaves vgc at vdd and out_emitter at 0 V, and the OTA
+cannot act until ref_emitter clears the threshold of its input pair. It then slews vgc with its
+5 uA tail while out_emitter, loaded by the other half of that pair, is charged by the forcing
+current alone. At tt vgc passes its settled 1.385 V at 2.2 us with out_emitter still 0.67 V under
+ref_emitter, and goes on to 1.20 V, where out_emitter stands 46 mV above ref_emitter, about six
+times the settled forcing current. At ss_cold vgc reaches 0.81 V against 1.00 V.
+
+The PTAT start-up adds to it. The kick leaves vgp at 0.82 V against 0.92 V at tt, and the PTAT
+OTA, whose inputs take 0.5 us to charge, then takes vgp on to 0.77 V, so the DAC and reference
+currents run near twice their settled value at the peak. The recovery overshoots the other way
+and is slow: at ss_cold the tone is still 1.85 dB low 2.6 us after release, which sets wakeup_us
+there. The bleeds hang on vgc while the core tail waits for its gate line, so the core outputs
+reach 1.76 V at tt until the tail catches up. The trim can only add current and has no hold on it.
+
+Each attempt below ran on the schematic in a private copy of the chain bench at tt, against
+14.94 dB and 1.78 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - wakeup_peak_db
+     - wakeup_us
+     - Cost
+   * - vgp for DAC and converter from an ideal step to 0.921 V
+     - 11.8
+     - 4.27
+     - converter alone, not a circuit
+   * - Ccomp 2.4 to 4.9 pF
+     - 12.5
+     - 1.98
+     - code 63 not settled 2 us after the step, range 13.54 dB
+   * - 5 pF MIM from ref_emitter to vss
+     - 8.3
+     - 3.98
+     - range 13.60 dB
+   * - NMOS follower from ref_emitter precharging out_emitter
+     - 14.3
+     - 1.78
+     - out_emitter still 0.44 V short when vgc reaches its level
+   * - start device l = 2 um, l = 4 um
+     - 13.0, 10.8
+     - 2.27, 2.85
+     - slower wake-up, start-up row unchecked
+   * - RC on the converter's bias copy, 250 kohm and 2 pF
+     - 11.3
+     - 2.18
+     - slower wake-up
+   * - same, 500 kohm and 3.3 pF
+     - 8.6
+     - 3.97
+     - slower wake-up
+   * - converter OTA tail doubled
+     - 16.6
+     - 1.72
+     - faster slew, more windup
+
+Each one buys its drop in peak with a longer wake-up or a slower code step. Removing the windup
+needs more than one device in the converter, for example a wake-up path that charges out_emitter
+beside ref_emitter and lets go once the two meet. The converter was drawn without it, so the
+windup stays, and the chain bench prints the wake-up time and peak at every corner. Nothing in the
+product was changed for it.
 
 Verification cost
 -----------------

@@ -101,3 +101,88 @@ that covers it. Bench names are those of ``signoff/scalvo.toml``, and the sweeps
      - The linearity bench samples codes 0, 1, 2, 4, 8, 15, 16, 23, 24, 31, 32, 40, 47, 48, 56
        and 63, where any swap of adjacent bits gives a negative step.
      - ``linearity`` (min_step_db); the planted swap of the two top bits
+
+A review of the first circuits, and of the plan for the layout and the model, added the cases D1
+to D10. They were worked from the netlists, from waveforms of the chain bench and from a run of
+all 64 codes at the five corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - ptat_source, exponential_converter and gain_core each held a 0 V and a 0 A source as a
+       loop probe. LVS refuses them in a drawn cell and extraction drops them.
+     - high
+     - Each loop breaks at two ports of its block (driving node and gate line), joined by a wire
+       in the top cell. The loop benches include a probed copy of the top.
+     - ``ptat_loop``, ``converter_loop``, ``cmfb_loop``; ``tests/test_probed_top.py``; LVS of
+       both drawn cells
+   * - D2
+     - Wake-up overshoot. After pd is released at 1.5 us, vgc slews to 1.20 V against 1.38 V
+       settled, the code-0 tone reaches about +15 dB over its settled amplitude and the core
+       output common mode touches 1.75 V.
+     - medium
+     - Not mended. The converter loop winds up while its emitters charge, and the PTAT start-up
+       adds to it. Six attempts each traded the peak for a slower wake-up. The windup stays,
+       with its cause and attempts in the design notes.
+     - ``chain`` (wakeup_us, wakeup_peak_db) at every corner
+   * - D3
+     - The cancel pair's margin against latching rests on a loop gain near 0.2 that no figure
+       showed, largest at ff_cold, code 63, under mismatch.
+     - medium
+     - The ac bench prints the cancel loop gain and the core's differential output resistance
+       against the load halves, from two test currents and node voltages.
+     - ``ac`` (cancel_loop_gain, core_rout_ratio) with 30 seeds at ff_cold
+   * - D4
+     - The ac bench read the bleed's V_DSAT through a device probe, which voids every ac run once
+       the core is extracted and its devices renumbered.
+     - high
+     - Headroom figures from node voltages only (bleed_vsd_v, bleed_vsg_v). Device currents go
+       to the make target ``core-currents``, which finds each branch by its nets.
+     - ``ac`` on the extraction; ``make core-currents``
+   * - D5
+     - The feed-forward bleeds were 54 units a side against a sink of 54 units' worth, so drawn
+       as separate fingers they would meet the sink and leave the trim no authority.
+     - high
+     - Bleeds of 48 units a side (89 % by count), a pedestal bleed of 6 uA under the cold
+       pedestal half. The trim carries 14 to 37 % of each side at codes 0 and 63 over the five
+       corners.
+     - ``sweeps/core_currents.txt``; ``ac`` and ``cmfb_loop`` on the extraction
+   * - D6
+     - The pedestal (one 7.5 um finger on 5 um diode fingers) and the pedestal bleed (5.4 um
+       fingers on 4 um) could not be drawn as whole fingers.
+     - medium
+     - Every mirror copy in both drawn cells is a whole count of its diode's finger, written as
+       separate unit instances. Range drift at ss_cold went from 0.42 to 0.32 dB.
+     - ``temperature`` and ``linearity`` at the five corners
+   * - D7
+     - R_dac is extracted while R_ptat stays schematic, so a length convention between them
+       would move the exponent.
+     - medium
+     - The POLYRES marker is drawn at the schematic's length. One extracted unit reads
+       w = 2 um, l = 3.16 um, as in the schematic.
+     - ``signoff extract``; ``ac`` at tt, schematic against extraction
+   * - D8
+     - The kit's PNP cell is 6.70 um square. Abutted, the collector rings sit 0.26 um apart,
+       under the 0.27 um diffusion spacing.
+     - low
+     - PNPs at 6.44 um pitch so that the rings merge.
+     - DRC of exponential_converter
+   * - D9
+     - A bit-3 cell with six units, planned as the model fault, is also seen by the 16
+       transistor codes.
+     - low
+     - The model fault will be a bit-2 cell with two units, aimed at model_monotonic.
+     - model, not built yet
+   * - D10
+     - The 16 linearity codes weight the low end, so their deviation at ss_cold (0.21 dB) is
+       0.1 dB under that of all 64 codes.
+     - low
+     - None for the transistor rows, which the specification sets at 16 codes.
+     - model_deviation, not built yet

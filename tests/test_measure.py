@@ -238,14 +238,21 @@ class SignalTest(Folder):
         with self.assertRaises(measure.MeasureError):
             measure.settle_time(time, value, 0.01, 25e-6)
 
-    def chain_record(self, before, after):
+    def chain_record(self, before, after, release=1e-6, wake=None):
+        # pd rises with the supply over 0.5 us and falls within 1 ns at release
         step, stop = 4e-6, 8e-6
         time = [k * 0.5e-9 for k in range(round(stop / 0.5e-9) + 1)]
         rows = []
         for t in time:
-            amplitude = before if t < step else after
+            if t >= step:
+                amplitude = after
+            elif wake:
+                amplitude = wake(t - release) if t >= release else 0.0
+            else:
+                amplitude = before
             msb = 0.0 if t < step else 1.8
-            rows.append([t, amplitude * math.sin(2 * math.pi * 10e6 * t), t, 0.55, t, msb])
+            pd = min(1.8, 1.8 * t / 0.5e-6) if t < release else max(0.0, 1.8 * (1 - (t - release) / 1e-9))
+            rows.append([t, amplitude * math.sin(2 * math.pi * 10e6 * t), t, 0.55, t, msb, t, pd])
         write(os.path.join(self.folder, "chain.dat"), rows)
 
     def test_chain_range_and_sign(self):
@@ -253,15 +260,52 @@ class SignalTest(Folder):
         figures = measure.bench_chain(self.folder)
         self.assertAlmostEqual(figures["range_db"], 20 * math.log10(4), delta=0.01)
         self.assertAlmostEqual(figures["step_overshoot_pct"], 0, delta=0.5)
+        self.assertEqual(figures["wakeup_us"], 0)
+        self.assertAlmostEqual(figures["wakeup_peak_db"], 0, delta=0.01)
         self.chain_record(0.2, 0.05)
         self.assertAlmostEqual(measure.bench_chain(self.folder)["range_db"], -20 * math.log10(4), delta=0.01)
+
+    def test_wakeup_overshoot(self):
+        # four times the settled amplitude for 0.3 us, then 1 + 3 exp(-x / 0.25 us), which enters the
+        # 1 dB band 0.25 ln(3 / (10^0.05 - 1)) us later; a rising pd edge would add 0.75 us
+        settled, hold, tau = 0.03, 0.3e-6, 0.25e-6
+        self.chain_record(0, 0.12, wake=lambda x: settled * (4 if x < hold else 1 + 3 * math.exp(-(x - hold) / tau)))
+        figures = measure.bench_chain(self.folder)
+        expected = hold + tau * math.log(3 / (10 ** 0.05 - 1))
+        self.assertAlmostEqual(figures["wakeup_us"], 1e6 * expected, delta=0.01)
+        self.assertAlmostEqual(figures["wakeup_peak_db"], 20 * math.log10(4), delta=0.05)
+        self.assertAlmostEqual(figures["output_code0_mv"], 30, delta=0.1)
+
+    def test_wakeup_from_below(self):
+        # 1 - 0.8 exp(-x / 0.3 us) rises into the band at 0.3 ln(0.8 / (1 - 10^-0.05)) us
+        settled, tau = 0.03, 0.3e-6
+        self.chain_record(0, 0.12, release=1.5e-6, wake=lambda x: settled * (1 - 0.8 * math.exp(-x / tau)))
+        figures = measure.bench_chain(self.folder)
+        self.assertAlmostEqual(figures["wakeup_us"], 1e6 * tau * math.log(0.8 / (1 - 10 ** -0.05)), delta=0.01)
+        self.assertAlmostEqual(figures["wakeup_peak_db"], 0, delta=0.05)
+
+    def test_wakeup_unsettled_fails(self):
+        self.chain_record(0, 0.12, wake=lambda x: 0.03 * (1 + 3 * math.exp(-x / 2e-6)))
+        with self.assertRaises(measure.MeasureError):
+            measure.bench_chain(self.folder)
+
+    def test_chain_without_release_fails(self):
+        self.chain_record(0.05, 0.2)
+        path = os.path.join(self.folder, "chain.dat")
+        with open(path) as handle:
+            rows = [[float(field) for field in line.split()] for line in handle]
+        write(path, [row[:7] + [1.8] for row in rows])
+        with self.assertRaises(measure.MeasureError):
+            measure.bench_chain(self.folder)
+        write(path, [row[:6] for row in rows])
+        self.assertNotEqual(measure.main(["chain", "--dir", self.folder]), 0)
 
     def test_chain_without_step_fails(self):
         self.chain_record(0.05, 0.05)
         path = os.path.join(self.folder, "chain.dat")
         with open(path) as handle:
             rows = [[float(field) for field in line.split()] for line in handle]
-        write(path, [row[:5] + [0.0] for row in rows])
+        write(path, [row[:5] + [0.0] + row[6:] for row in rows])
         self.assertNotEqual(measure.main(["chain", "--dir", self.folder]), 0)
 
     def test_chain_missing_record_fails(self):
