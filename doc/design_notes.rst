@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes keep each design failure met while the first transistor circuits were built, with
-its cause and the fix that was taken. Figures come from schematic simulations in ngspice with the
+These notes keep each design failure met while the transistor circuits were built and the core
+was drawn, with its cause and the fix that was taken. Figures come from schematic simulations in ngspice with the
 kit's models, either block test decks at the corner named or the sign-off benches run with
 ``signoff sim signoff/scalvo.toml BENCH --corner CORNER``.
 
@@ -167,6 +167,62 @@ ff_cold, code 63, on the schematic, the loop gain is 0.159 nominal and 0.145 to 
 seeds (sigma 0.0068), and the output resistance is 1.022 times the load, 1.004 to 1.028 over the
 seeds. The C-only extraction of the drawn core gives 0.159 and 1.022 as well.
 
+Drawn core
+----------
+
+Both drawn cells are written as their layouts extract. Every matched device is separate unit
+fingers (nf = 1), because Magic extracts fingers apart and the lvt models carry 5 to 17 %
+differently in one wide device than in the same width as separate units. In gain_core every NMOS
+copy of the tail family is a whole count of one 5 um finger at l = 1 um, and the PTAT diode
+carries 2.5 uA a finger, so the PTAT pedestal is three fingers (7.5 uA). The reference drop
+resistor is five series units of w = 1 um, l = 14.26 um, which give its 24.7 kohm with the extra
+contacts.
+
+**Bleeds as wide as the sink once drawn as fingers.** The feed-forward bleeds were 54 units a side,
+the whole of the pair and cancel halves by count, and only the shortfall of one nf = 54 device
+left the trim room. They are 48 units a side (89 %), and the pedestal bleed is six 1 uA fingers on
+a five-finger diode, 6 uA against a cold pedestal half of 6.4 uA at ss_cold. ``make core-currents``
+finds each branch by its nets and sums its fingers, so it reads an extraction as well as the
+schematic. The trim carries 14 to 37 % of each side's source current at codes 0 and 63 over the
+five corners (``sweeps/core_currents.txt``). The range drift at ss_cold fell from 0.42 to 0.32 dB,
+and the CMFB margin is 57.9 deg at ff_hot on the schematic.
+
+**Forcing row order needed a diffusion break at every change.** The row order CCFCCCFC
+puts a forcing drain between two tail-copy drains, which needs a diffusion break at every change.
+The row is drawn as pairs, CC FF CC CC CC CC FF CC, with the same centroid, and the rail dummies
+share the source diffusion at the ends.
+
+**OTA pair dummies not dropped by LVS.** A dummy that shares the pair's source diffusion has its
+source on ota_tail, not on vss, so it is not a shorted device. The dummies stand apart with a
+diffusion break.
+
+**res_high_po body not read without NPC.** Magic recognises a res_high_po body only where NPC
+covers it, not just at the contacts. NPC covers the whole resistor row. One extracted R_dac unit
+reads w = 2 um, l = 3.16 um, as in the schematic, because the POLYRES marker is drawn at exactly
+the body length.
+
+**Latch-up marks on the core's long rows.** Rows of 100 um inside a tap ring left diffusion more
+than 15 um from a tap (104 LU.2 and 50 LU.3 marks in Magic). A tap strip crosses each ring between
+the bands.
+
+**Clamp poly-contact implants 0.17 um apart.** Two l = 0.15 um clamps that shared a contact broke
+npc.2. They are drawn as separate devices.
+
+**Core outputs at 96 fF each in the first layout.** met2 tracks under every row, full-height drain
+contacts beside the bleed gates and two strap runs per bleed row gave 96 fF a side and 154 MHz at
+ss_hot. The outputs now run on met3 straps beside the rows joined by met4 spines, the drain
+contacts are cut back to a landing, and the two facing bleed rows share one pair of straps. The
+extraction gives 40.7 and 41.6 fF. The top cell's estimate on the core outputs went from 20 to
+10 fF, the hop to the buffer, since the core's own wiring is now extracted.
+
+**CMFB margin down to 55.7 deg at tt after the first core layout.** Spines for the CMFB nets in the
+far channels put about 30 fF on trim_drive and trim_gate and 13 fF between the two CMFB drains.
+Local spines 2 um apart gave 60.1 deg back.
+
+**Clamp track across a reference track.** Placed beside the converter's reference row, the clamp's
+vgc track would have run at the height of that row's ref_emitter track. The clamp takes a track
+height that the reference row leaves free.
+
 Benches
 -------
 
@@ -221,8 +277,9 @@ corner, in a whole ``signoff run`` for attempts 1 and 3 and in ``signoff sim`` f
      - 0.32 dB
      - 0.66 dB
 
-The nominal drift moves by about 0.5 dB between ss_cold and ff_cold, and no mix of PTAT and
-constant pedestal centres it at every process corner (10 uA PTAT and 5 uA constant gives 0.13 dB
+Attempt 4 ran on the schematic. The whole run with the drawn core gave 0.65 dB at ss_cold, with
+the nominal change at +0.32 dB there and -0.25 dB at ff_cold. The nominal drift moves by about
+0.5 dB between ss_cold and ff_cold, and no mix of PTAT and constant pedestal centres it at every process corner (10 uA PTAT and 5 uA constant gives 0.13 dB
 at ss_cold but 0.36 dB at ff_cold, 0.64 dB with mismatch, in block decks). The row stays in
 ``signoff/pending``.
 
@@ -327,9 +384,39 @@ product was changed for it.
 Verification cost
 -----------------
 
-A whole ``signoff run signoff/scalvo.toml`` on the schematic, run by ``.ci/run`` on a clean clone,
-took 1158 s of user and 50 s of system CPU time (about 20 CPU-minutes) and 2 minutes 40 seconds
-of wall time on 8 cores. It was not timed on 2 cores, where the same CPU time would take about
-10 minutes. The longest single bench runs were compression (45 to 48 s of CPU at tt, ss_cold and
-ss_hot) and chain (36 to 45 s), each under a minute, measured with ``signoff sim`` one corner at
-a time. The offset bench ran its 30 samples at tt in 29 s of CPU.
+A whole ``.ci/run`` on a clean clone of commit 26b80d8, with both drawn cells simulated from their
+extraction in every row of ``signoff/scalvo.toml`` and the DRC, LVS, extraction, stability rows
+and layout fault of ``signoff/scalvo_core.toml``, took 6892 s of user and 144 s of system CPU time
+(about 115 CPU-minutes) and 15 minutes 44 seconds of wall time on 8 cores. It was not timed on
+2 cores, where the same CPU time would take about an hour. The earlier whole run on the schematic
+took about 20 CPU-minutes.
+
+The extraction made the transient benches about five times slower. With ``signoff sim`` one
+corner at a time at tt, compression took 247 s of CPU and chain 252 s, against 45 s and 36 to
+45 s on the schematic, so both now exceed the minute a bench was planned to take, and the whole
+run exceeds the planned 60 CPU-minutes. ``scalvo_core.toml`` alone takes under a minute of wall
+time, and one DRC, LVS and extraction pass of a drawn cell takes 14 to 18 s of CPU.
+
+Crossings
+---------
+
+``make crossings`` ran the ac, linearity, temperature, three loop and start-up benches on the
+schematic at six crossings (ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with
+resistors and capacitors low at 1.62 V, -40 and 125 C; ff transistors with both high at 1.98 V,
+-40 and 125 C). Every one of the 66 rows printed there was met (``sweeps/crossings.txt``). The
+lowest figures were a bandwidth of 193 MHz and a CMFB margin of 55.2 deg, both with ff transistors
+and high passives at 125 C, and a range drift of 0.30 dB at ss, -40 C and 1.98 V. No project row
+was added for them.
+
+Schematic against extraction
+----------------------------
+
+At tt the gain range was 13.715 dB with both cells from their schematics (``signoff sim
+signoff/scalvo.toml ac --corner tt --samples 0``, before the layout keys were set) and 13.714 dB
+with both from their extraction in the whole run, within the 0.1 dB that R_dac's extraction is
+allowed to move it. The tail, pedestal, pair, bleed and trim currents of the extracted core equal
+the schematic's to 0.01 uA at tt at codes 0 and 63 (``sweeps/core_currents.py`` on
+``build/extracted/gain_core.spice`` and on ``spice/gain_core.spice``, the converter from its
+schematic in both). The bandwidth at ss_hot fell
+from 184 MHz on the schematic to 170 MHz on the extraction, and the CMFB margin at ff_hot from
+57.9 to 52.3 deg.

@@ -22,39 +22,71 @@ input stage and a source-follower output buffer.
 
 ## Results
 
-All figures come from the schematic (every block as transistors, with estimated wire loads and no
-extracted layout), in the whole `signoff run signoff/scalvo.toml` that `.ci/run` made on a clean
-clone at commit 130c2a1. Worst is the worst over the five corners, which are tt and the ss (1.62 V) and
-ff (1.98 V) corners at -40 and 125 C, with mismatch where the row says so.
+The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 26b80d8. In every row,
+`exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
+the other five blocks from their schematics with estimated wire loads. The command's own table
+labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
+extracted. Worst is the worst over the five corners, which are tt and the ss (1.62 V) and ff
+(1.98 V) corners at -40 and 125 C, with mismatch where the row says so.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain range, code 0 to 63, 10 MHz | at least 12 dB | 13.39 dB (13.80 dB at tt) | ff_hot | met |
-| Gain at code 63, 10 MHz | at least 18 dB | 22.22 dB (22.87 dB at tt) | ff_cold | met |
-| -3 dB bandwidth at code 63 | at least 150 MHz | 181 MHz | ss_hot | met |
-| Deviation from the least-squares line, 16 codes | at most 0.5 dB | 0.21 dB | ss_cold | met |
-| Smallest gain step, 16 codes | at least 0 dB | 0.184 dB | ss_cold | met |
-| Change in gain range, -40 to 125 C | at most 0.5 dB | 0.42 dB | ss_cold | met |
-| Change in gain at code 32, -40 to 125 C | at most 2.5 dB | 0.76 dB | ss_cold | met |
-| Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | -5.4 mV | ff_cold | met |
-| Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 627 mVpp | ss_cold | met |
+| Gain range, code 0 to 63, 10 MHz | at least 12 dB | 13.20 dB (13.71 dB at tt) | ff_hot | met |
+| Gain at code 63, 10 MHz | at least 18 dB | 22.20 dB (22.82 dB at tt) | ff_cold | met |
+| -3 dB bandwidth at code 63 | at least 150 MHz | 170 MHz (208 MHz at tt) | ss_hot | met |
+| Deviation from the least-squares line, 16 codes | at most 0.5 dB | 0.20 dB | ss_cold | met |
+| Smallest gain step, 16 codes | at least 0 dB | 0.185 dB | ss_cold | met |
+| Change in gain range, -40 to 125 C | at most 0.5 dB | 0.32 dB | ss_cold | met |
+| Change in gain at code 32, -40 to 125 C | at most 2.5 dB | 0.79 dB | ss_cold | met |
+| Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 4.0 mV | ff_cold | met |
+| Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 629 mVpp | ss_cold | met |
 | Power at code 63, 1.8 V, 27 C | at most 5 mW | 2.85 mW | tt | met |
-| Supply current with pd high, 125 C (stretch) | at most 10 uA | 7.4 uA | ff_cold at 125 C | met |
+| Supply current with pd high, 125 C (stretch) | at most 10 uA | 7.7 uA | ff_cold at 125 C | met |
 | Input-referred noise, code 63, 10 MHz (stretch, .noise estimate) | at most 10 nV/rtHz | 8.2 nV/rtHz | ss_hot | met |
-| Whole chain in transient, range, typical | at least 12 dB | 13.86 dB | tt | met |
-| Whole chain in transient, range | at least 12 dB | 13.39 dB | ff_hot | met |
-| CMFB loop phase margin, codes 0 and 63 | at least 45 deg | 60 deg | ff_hot | met |
-| Converter loop phase margin, codes 0 and 63 | at least 45 deg | 68 deg | tt | met |
+| Whole chain in transient, range, typical | at least 12 dB | 13.76 dB | tt | met |
+| Whole chain in transient, range | at least 12 dB | 13.18 dB | ff_hot | met |
+| CMFB loop phase margin, codes 0 and 63 | at least 45 deg | 52.3 deg | ff_hot | met |
+| Converter loop phase margin, codes 0 and 63 | at least 45 deg | 68.3 deg | tt | met |
 | PTAT loop phase margin | at least 45 deg | 57.5 deg | ss_hot | met |
 | PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 5.4 us | ss_hot | met |
-| Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.94 dB | ff_cold | met |
-| Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.70 dB | ss_cold | not met, pending |
+| Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.65 dB | ff_hot | met |
+| Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.65 dB | ss_cold | not met, pending |
 | Model rows (agreement, deviation, smallest step) | | | | not built, pending |
 
-The specification holds gain range and bandwidth on the extracted core. The core is not drawn
-yet, so these rows run on the schematic until it is. The last two measured rows are the project's
-own, added for the matching of the PTAT loop. At tt and code 63 the stages give 11.0 dB (input
-stage), 13.5 dB (gain core) and -1.6 dB (output buffer).
+The last two measured rows are the project's own, added for the matching of the PTAT loop. At tt
+and code 63 the stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output
+buffer). The two stability rows of `scalvo_core.toml` give the same margins on the drawn cells.
+The same run printed figures without rows:
+
+| Figure | Value | Where |
+|---|---|---|
+| Wake-up time, pd release to the code-0 tone within 1 dB | 1.80 us at tt, 3.52 us worst | ss_cold |
+| Peak tone during wake-up over its settled amplitude | 14.9 dB at tt, 18.7 dB worst | ss_cold |
+| Cancel pair loop gain, code 63, 30 seeds | 0.157 mean, 0.171 highest (latch at 1) | ff_cold |
+| Core differential output resistance over the load halves, code 63 | 1.027 highest | ff_cold |
+
+The wake-up overshoot comes from the converter loop winding up while its emitters charge, and is
+described in the design notes.
+
+## Layout
+
+`exponential_converter` and `gain_core` are drawn by one klayout.db script each in `layout/`
+(`make layout`, GDS under `build/layout/`). Devices are rectangles on the kit's layers, and the
+PNPs are the kit's `sky130_fd_pr__rf_pnp_05v5_W3p40L3p40` cell read from the kit's GDS at build
+time. Both cells pass the kit's KLayout and Magic DRC and match their schematics in LVS.
+
+| Cell | Size | Devices | Extracted wiring |
+|---|---|---|---|
+| exponential_converter | 102.7 x 98.5 um | 72 | 858 fF |
+| gain_core | 116.6 x 129.3 um | 286 | 1310 fF |
+
+The PNPs are a 2 x 4 common centroid (ABBA over BAAB) at 6.44 um pitch, so that their collector
+rings merge. R_dac and the base lift are one interdigitated row with a dummy at each end. Every
+matched device is drawn and simulated as unit fingers, so extraction moves no mirror ratio. The
+core outputs run on met3 straps with met4 spines and extract at about 41 fF each. Every port and
+the inner nets that the benches read are labelled on metal. `make layout-png` renders
+`doc/exponential_converter.png` and `doc/gain_core.png` from the GDS.
 
 ## Commands
 
@@ -69,25 +101,32 @@ every configuration in `signoff/`:
     make test
 
 `.ci/run` installs what is missing and runs `make test` with an empty home folder. The sizing
-sweeps are `make device-table` and `make core-gain`, whose tables are committed in `sweeps/`.
+sweeps are `make device-table` and `make core-gain`, the core's branch currents `make
+core-currents`, and the runs at the crossings of process, supply, temperature and passives `make
+crossings`. Their tables are committed in `sweeps/`.
 
 ## Sign-off
 
 The project needs the `signoff` command, which judges every row of the specification at the
 typical, slow and fast corners of process, supply and temperature, with mismatch where matching
-matters. Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. Rows that are not
-met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
+matters, and which checks the drawn cells' DRC, LVS and extraction. Only a last line of `SIGNOFF
+PASS` from `signoff run` is signed off. `signoff/scalvo.toml` holds every row of the
+specification, with the two drawn cells simulated from their extraction, and
+`signoff/scalvo_core.toml` holds the drawn cells' own checks and stability rows. Rows that are
+not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
-It also needs ngspice (version 45 was used), the SKY130 kit under `$PDK_ROOT` (`sky130A`),
-Python 3 and GNU make.
+It also needs ngspice (version 45 was used), Magic, Netgen and KLayout for the sign-off's layout
+checks, the SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 and GNU make, and a Python with
+the klayout module (`$PYTHON_EXE`) for the layout scripts.
 
 ## Contents
 
 | Path | Contents |
 |---|---|
 | `spice/` | one subcircuit a block, and the top cell `scalvo` |
-| `benches/` | ngspice benches of the sign-off rows, their fixture, and `measure.py` for figures computed from the benches' data files |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `sweeps/` | the device table and core gain sweeps and their committed results |
-| `tests/` | tests of `measure.py`, their cases, and the planted faults |
-| `doc/` | the design review table and the design notes |
+| `benches/` | ngspice benches of the sign-off rows, their fixture, the probed copy of the top cell for the loop benches, and `measure.py` for figures computed from the benches' data files |
+| `layout/` | the klayout.db scripts of the two drawn cells, their shared device primitives and the renderer |
+| `signoff/` | the two sign-off configurations, the locked limits and the pending list |
+| `sweeps/` | the device table, core gain, core currents and crossings runs and their committed results |
+| `tests/` | tests of `measure.py`, `core_currents.py` and the probed top cell, their cases, and the planted faults |
+| `doc/` | the design review table, the design notes and the pictures of the drawn cells |
