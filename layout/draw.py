@@ -96,6 +96,16 @@ def wire(cell, metal, x0, y0, x1, y1, width):
     raise ValueError("wires run along one axis")
 
 
+def landing(cell, pad, y, top, width):
+    """met1 from a pad straight to height y, unless y lies on the pad, and a via stack up to top there"""
+    x = pad.center().x
+    if not pad.bottom <= y <= pad.top:
+        start = pad.bottom if y < pad.bottom else pad.top
+        wire(cell, "met1", x, start, x, y, width)
+    via(cell, x, y, "met1", top)
+    return x
+
+
 def pin(cell, metal, box, text):
     layer = cell.layout().layer(*PINS[metal])
     cell.shapes(layer).insert(box)

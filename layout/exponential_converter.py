@@ -38,11 +38,7 @@ class Wiring:
         self.tracks[net].append((y, x0, x1, width))
 
     def drop(self, pad, net, y):
-        """met1 from a pad straight to a track, and a via onto it"""
-        x = pad.center().x
-        start = pad.bottom if y < pad.bottom else pad.top
-        draw.wire(self.cell, "met1", x, start, x, y, TRACK)
-        draw.via(self.cell, x, y, "met1", "met2")
+        draw.landing(self.cell, pad, y, "met2", TRACK)
 
     def finish(self):
         ends = {}

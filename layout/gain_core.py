@@ -141,26 +141,23 @@ class Wiring:
         self.spine_x = {}
 
     def drop(self, pad, net, y):
-        x = pad.center().x
-        start = pad.bottom if y < pad.bottom else pad.top
-        draw.wire(self.cell, "met1", x, start, x, y, TRACK)
-        draw.via(self.cell, x, y, "met1", "met2")
-        return x
+        return draw.landing(self.cell, pad, y, "met2", TRACK)
 
     def track(self, net, y, x0, x1):
         self.tracks[net].append((y, x0, x1))
 
     def lift(self, pad, net, y):
-        """met1 from a pad to y, and a via stack there up to a met3 strap"""
-        x = pad.center().x
-        if not pad.bottom <= y <= pad.top:
-            start = pad.bottom if y < pad.bottom else pad.top
-            draw.wire(self.cell, "met1", x, start, x, y, TRACK)
-        draw.via(self.cell, x, y, "met1", "met3")
-        return x
+        return draw.landing(self.cell, pad, y, "met3", TRACK)
 
     def strap(self, net, y, x0, x1):
         self.straps[net].append((y, x0, x1))
+
+    def span(self, reach, lifted):
+        """one track or strap per net and height, across the x positions that reach it"""
+        for (net, at), xs in reach.items():
+            self.track(net, at, min(xs), max(xs))
+        for (net, at), xs in lifted.items():
+            self.strap(net, at, min(xs), max(xs))
 
     def finish(self, channel):
         """spines for nets with more than one track, unplaced ones in the channel leftwards from x = channel;
@@ -168,13 +165,7 @@ class Wiring:
         ends = {}
         free = channel
         for net, straps in sorted(self.straps.items()):
-            x = self.spine_x[net]
-            for y, x0, x1 in straps:
-                draw.rect(self.cell, "met3", min(x0, x) - SPINE / 2, y - SPINE / 2, max(x1, x) + SPINE / 2, y + SPINE / 2)
-                draw.via(self.cell, x, y, "met3", "met4")
-            low, high = min(y for y, *_ in straps), max(y for y, *_ in straps)
-            spine = draw.wire(self.cell, "met4", x, low, x, high, SPINE)
-            ends[net] = ("met4", db.DBox(spine.left, spine.bottom, spine.right, spine.bottom + 0.8))
+            ends[net] = self.comb(straps, self.spine_x[net], "met3", "met4", SPINE)
         for net, tracks in sorted(self.tracks.items()):
             if len(tracks) < 2 and net not in self.spine_x:
                 y, x0, x1 = tracks[0]
@@ -184,14 +175,17 @@ class Wiring:
             if net not in self.spine_x:
                 self.spine_x[net] = free
                 free -= 1.0
-            x = self.spine_x[net]
-            for y, x0, x1 in tracks:
-                draw.rect(self.cell, "met2", min(x0, x) - TRACK / 2, y - TRACK / 2, max(x1, x) + TRACK / 2, y + TRACK / 2)
-                draw.via(self.cell, x, y, "met2", "met3")
-            low, high = min(y for y, *_ in tracks), max(y for y, *_ in tracks)
-            spine = draw.wire(self.cell, "met3", x, low, x, high, SPINE)
-            ends[net] = ("met3", db.DBox(spine.left, spine.bottom, spine.right, spine.bottom + 0.8))
+            ends[net] = self.comb(tracks, self.spine_x[net], "met2", "met3", TRACK)
         return ends
+
+    def comb(self, runs, x, metal, upper, width):
+        """runs on metal reaching a spine at x one metal up; returns where the net's label goes"""
+        for y, x0, x1 in runs:
+            draw.rect(self.cell, metal, min(x0, x) - width / 2, y - width / 2, max(x1, x) + width / 2, y + width / 2)
+            draw.via(self.cell, x, y, metal, upper)
+        low, high = min(y for y, *_ in runs), max(y for y, *_ in runs)
+        spine = draw.wire(self.cell, upper, x, low, x, high, SPINE)
+        return upper, db.DBox(spine.left, spine.bottom, spine.right, spine.bottom + 0.8)
 
 
 def ordered(preferred, nets):
@@ -240,10 +234,7 @@ def band(cell, wiring, y, groups, below=(), above=(), straps=()):
                 continue
             at = (sd_y if terminal.kind == "sd" else gate_y)[terminal.net]
             reach[(terminal.net, at)].append(wiring.drop(terminal.box, terminal.net, at))
-    for (net, at), xs in reach.items():
-        wiring.track(net, at, min(xs), max(xs))
-    for (net, at), xs in lifted.items():
-        wiring.strap(net, at, min(xs), max(xs))
+    wiring.span(reach, lifted)
     return max(gate_y.values()) + 0.3
 
 
@@ -286,10 +277,7 @@ def facing(cell, wiring, y, lower, upper, zone):
             else:
                 at = tracks[terminal.net]
                 reach[(terminal.net, at)].append(wiring.drop(terminal.box, terminal.net, at))
-    for (net, at), xs in reach.items():
-        wiring.track(net, at, min(xs), max(xs))
-    for (net, at), xs in lifted.items():
-        wiring.strap(net, at, min(xs), max(xs))
+    wiring.span(reach, lifted)
     return max(upper_y.values()) + 0.3
 
 
