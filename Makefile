@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
 
-.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings layout layout-png clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings model-records layout layout-png clean
 
 test: unit signoff
 
@@ -76,6 +76,16 @@ sweeps/crossings.txt: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@for bench in $(CROSSING_BENCHES); do echo "" >> $@.tmp; echo "$$bench:" >> $@.tmp; sed 's/^/    /' build/crossings/$$bench.txt >> $@.tmp; done
 	@mv $@.tmp $@
 
+# each corner's parameters come from the model bench, whose runs at the five corners share one folder
+model-records: sweeps/model_records.txt
+
+sweeps/model_records.txt: sweeps/model_records.py benches/model.py model/scalvo_model.sv model/scalvo_model_tb.sv layout
+	@mkdir -p build/model
+	signoff sim signoff/scalvo.toml model --samples 0 -j 5 > build/model/records.log 2>&1 || { tail -20 build/model/records.log; exit 1; }
+	@test "$$(grep -c -E '^model (tt|ss_cold|ss_hot|ff_cold|ff_hot): agreement_db=' build/model/records.log)" = 5 || { echo "the model bench printed no figures at some corner" >&2; exit 1; }
+	python3 sweeps/model_records.py build/signoff/scalvo.sim.model/spec/model > $@.tmp
+	@mv $@.tmp $@
+
 layout: build/layout/exponential_converter.gds build/layout/gain_core.gds
 
 build/layout/exponential_converter.gds: layout/exponential_converter.py layout/draw.py
@@ -91,3 +101,5 @@ doc/%.png: build/layout/%.gds layout/render.py
 
 clean:
 	rm -rf build
+
+include sweeps/plots.mk

@@ -1,0 +1,114 @@
+`timescale 1ns / 1ps
+
+module scalvo_model_tb;
+
+  localparam real STEP_NS = 0.25;
+  localparam real TONE_HZ = 10.0e6;
+  localparam real PI = 3.141592653589793;
+  localparam int SETTLE_CYCLES = 8;
+  localparam int MEASURE_CYCLES = 8;
+
+  logic [5:0] gain_word = 0;
+  logic pd = 0;
+  real temp_c, vdd_v, vin = 0.0;
+  real vout, gain_db;
+  string parameters, gains, compression;
+  integer out, errors = 0;
+
+  scalvo_model #(.STEP_NS(STEP_NS)) dut (
+    .gain_word(gain_word), .pd(pd), .temp_c(temp_c), .vdd_v(vdd_v),
+    .vin(vin), .vout(vout), .gain_db(gain_db)
+  );
+
+  function automatic bit finite(real value);
+    return value == value && value < 1.0e300 && value > -1.0e300;
+  endfunction
+
+  task automatic fail(input string message);
+    $display("model testbench: %0s", message);
+    errors += 1;
+  endtask
+
+  // fundamental of vout by one dft bin, after the pole and the high end have settled
+  task automatic tone(input real amplitude, output real fundamental);
+    real c, s, t;
+    int samples = int'(MEASURE_CYCLES / TONE_HZ / (STEP_NS * 1.0e-9));
+    for (int k = 0; k < int'(SETTLE_CYCLES / TONE_HZ / (STEP_NS * 1.0e-9)); k++) begin
+      vin = amplitude * $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+      #(STEP_NS);
+    end
+    c = 0.0;
+    s = 0.0;
+    for (int k = 0; k < samples; k++) begin
+      t = $realtime * 1.0e-9;
+      vin = amplitude * $sin(2.0 * PI * TONE_HZ * t);
+      #(STEP_NS);
+      if (!finite(vout)) fail($sformatf("vout not finite at %0g V", amplitude));
+      c += vout * $cos(2.0 * PI * TONE_HZ * t);
+      s += vout * $sin(2.0 * PI * TONE_HZ * t);
+    end
+    fundamental = 2.0 * $sqrt(c * c + s * s) / samples;
+    vin = 0.0;
+  endtask
+
+  initial begin
+    real reference, point_gain, linear, amplitude, fundamental, last_out, last_db, compression_db;
+
+    if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model testbench: no +parameters=FILE");
+    if (!$value$plusargs("gains=%s", gains)) $fatal(1, "model testbench: no +gains=FILE");
+    dut.load(parameters);
+    if (!$value$plusargs("temp=%f", temp_c)) temp_c = dut.point_temp_c[0];
+    if (!$value$plusargs("vdd=%f", vdd_v)) vdd_v = dut.point_vdd_v[0];
+
+    // all 64 words
+    out = $fopen(gains, "w");
+    if (out == 0) $fatal(1, "model testbench: cannot write %0s", gains);
+    for (int word = 0; word < 64; word++) begin
+      gain_word = word;
+      #1;
+      if ($isunknown(gain_word) || !finite(gain_db)) fail($sformatf("word %0d: gain not finite", word));
+      reference = dut.gain_at_db(TONE_HZ);
+      if (reference != gain_db) fail($sformatf("word %0d: 10 mhz gain %g against %g", word, reference, gain_db));
+      if (temp_c == dut.point_temp_c[0] && vdd_v == dut.point_vdd_v[0]) begin
+        point_gain = dut.point_gain_db(0, gain_word);
+        if (point_gain != gain_db) fail($sformatf("word %0d: %g at the corner, %g at its point", word, gain_db, point_gain));
+      end
+      $fdisplay(out, "%0d %.6f", word, gain_db);
+    end
+    $fclose(out);
+
+    // power-down
+    pd = 1;
+    #1;
+    if (gain_db > -100.0) fail("pd high still gives gain");
+    pd = 0;
+
+    // 1 db compression at word 63, output in differential mvpp
+    if ($value$plusargs("compression=%s", compression)) begin
+      gain_word = 63;
+      #1;
+      tone(1.0e-4, fundamental);
+      linear = fundamental / 1.0e-4;
+      if (!finite(linear) || linear <= 0.0) fail("no linear-signal tone");
+      amplitude = 1.0e-3;
+      compression_db = 0.0;
+      while (compression_db > -1.0 && amplitude < 1.0) begin
+        last_db = compression_db;
+        last_out = fundamental;
+        amplitude = amplitude * 1.05;
+        tone(amplitude, fundamental);
+        compression_db = 20.0 * $log10(fundamental / amplitude / linear);
+      end
+      if (amplitude >= 1.0) fail("no 1 db compression below 1 v");
+
+      // straight line between the two amplitudes around -1 db
+      fundamental = last_out + (fundamental - last_out) * (-1.0 - last_db) / (compression_db - last_db);
+      $display("model_p1db_mvpp = %.2f", 2000.0 * fundamental);
+    end
+
+    if (errors != 0) $fatal(1, "model testbench: %0d errors", errors);
+    $display("model testbench: 64 words, no errors");
+    $finish;
+  end
+
+endmodule

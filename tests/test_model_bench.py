@@ -1,0 +1,182 @@
+import math
+import os
+import sys
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import model  # noqa: E402
+from measure import LINEARITY_CODES, MeasureError  # noqa: E402
+
+
+def characterisation_text(exponent, core, with_corner_figures=True, lsb=0.5e-6, tail0=3.5e-6):
+    """A deck's printout from a known converter and core law."""
+    lines = [f"model dac 0 {1e-11}"]
+    lines += [f"model dac {1 << k} {(1 << k) * lsb + 1e-11}" for k in range(6)]
+    lines.append(f"model dac 63 {63 * lsb + 1e-11}")
+    for step in range(model.SWEEP_STEPS + 1):
+        inject = 63 * lsb * step / model.SWEEP_STEPS
+        units = inject / lsb
+        tail = tail0 * math.exp(exponent[0] * units + exponent[1] * units ** 2)
+        x = math.log(tail / tail0)
+        gain_core = sum(c * x ** k for k, c in enumerate(core))
+        lines.append(f"model sweep {step} {inject} {tail} 11.0 {gain_core} -1.6 {9.4 + gain_core}")
+    if with_corner_figures:
+        lines.append("model pole 2.1e8")
+        for emf in model.COMPRESSION_EMF:
+            lines.append(f"model dc {emf} {0.7 * math.tanh(16 * emf / 0.7)} 1e-4")
+    return "\n".join(lines)
+
+
+class ProbedTop(unittest.TestCase):
+    def test_top_is_opened_at_three_lines(self):
+        with open(os.path.join(ROOT, "spice", "scalvo.spice")) as handle:
+            text = model.probed_top(handle.read())
+        lines = text.splitlines()
+        conv = next(line for line in lines if line.startswith("xconv "))
+        core = next(line for line in lines if line.startswith("xcore "))
+        self.assertEqual(conv.split()[6:8], ["conv_dac_out", "conv_dac_dump"])
+        self.assertEqual(core.split()[6], "core_itail")
+        for probe in ("Vprobe_dac_out dac_out conv_dac_out 0", "Vprobe_itail itail core_itail 0",
+                      "Iinject conv_dac_dump conv_dac_out dc 0"):
+            self.assertIn(probe, lines)
+        self.assertLess(lines.index("Vprobe_itail itail core_itail 0"), lines.index(".ends scalvo"))
+
+    def test_top_without_core_fails(self):
+        text = ".subckt scalvo a b\nxconv 1 2 3 4 5 dac_out dac_dump 8 9 10 exponential_converter\n.ends\n"
+        with self.assertRaises(MeasureError):
+            model.probed_top(text)
+
+    def test_moved_port_fails(self):
+        text = (".subckt scalvo a b\nxconv 1 2 3 4 5 dac_dump dac_out 8 9 10 exponential_converter\n"
+                "xcore 1 2 3 4 5 6 itail 8 gain_core\n.ends\n")
+        with self.assertRaises(MeasureError):
+            model.probed_top(text)
+
+
+class Points(unittest.TestCase):
+    def test_corner_first_then_its_axes(self):
+        self.assertEqual(model.points(-40.0, 1.62), [(-40.0, 1.62), (27.0, 1.62), (125.0, 1.62), (-40.0, 1.8), (-40.0, 1.98)])
+
+    def test_off_grid_corner_fails(self):
+        with self.assertRaises(MeasureError):
+            model.points(85.0, 1.8)
+
+
+class Fits(unittest.TestCase):
+    def test_polyfit_recovers_a_cubic(self):
+        x = [0.0, 0.5, 1.2, 2.0, 3.1, 4.0]
+        y = [1.0 - 2.0 * v + 0.25 * v ** 2 - 0.05 * v ** 3 for v in x]
+        for found, expected in zip(model.polyfit(x, y, 3), [1.0, -2.0, 0.25, -0.05]):
+            self.assertAlmostEqual(found, expected, places=9)
+
+    def test_polyfit_needs_points(self):
+        with self.assertRaises(MeasureError):
+            model.polyfit([0.0, 1.0, 2.0], [0.0, 1.0, 4.0], 3)
+
+    def test_tanh_limit(self):
+        emf = list(model.COMPRESSION_EMF)
+        core = [0.45 * math.tanh(12 * e / 0.45) for e in emf]
+        self.assertAlmostEqual(model.tanh_limit(emf, core), 0.45, delta=0.45 * 0.01)
+
+    def test_parameters_from_known_laws(self):
+        exponent, core = (0.04, -3e-6), (-0.3, 4.8, 0.6, -0.14)
+        data = model.parse_characterisation(characterisation_text(exponent, core), True)
+        parameters = model.point_parameters(data, 27.0, 1.8, True)
+        self.assertAlmostEqual(parameters["exponent1"], 0.04, places=6)
+        self.assertAlmostEqual(parameters["exponent2"], -3e-6, places=9)
+        self.assertAlmostEqual(parameters["tail0_a"], 3.5e-6, delta=1e-12)
+        for k, c in enumerate(core):
+            self.assertAlmostEqual(parameters[f"core{k}_db"], c, places=5)
+        self.assertAlmostEqual(parameters["bit2_a"], 2.0e-6, delta=1e-15)
+        self.assertAlmostEqual(parameters["input_db"], 11.0)
+        self.assertAlmostEqual(parameters["buffer_db"], -1.6)
+        self.assertAlmostEqual(parameters["limit_v"], 0.7 * 10 ** (-1.6 / 20), delta=0.007)
+        self.assertEqual(parameters["pole_hz"], 2.1e8)
+        self.assertEqual(parameters["offset_v"], 1e-4)
+
+    def test_off_corner_point_has_no_pole(self):
+        data = model.parse_characterisation(characterisation_text((0.04, 0.0), (0, 5, 0, 0), False), False)
+        self.assertNotIn("pole_hz", model.point_parameters(data, -40.0, 1.8, False))
+
+
+class Parsing(unittest.TestCase):
+    def test_garbled_number_fails(self):
+        text = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).replace("model dac 4 ", "model dac 4 2.0e-6x ")
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text, True)
+
+    def test_missing_sweep_point_fails(self):
+        lines = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).splitlines()
+        text = "\n".join(line for line in lines if not line.startswith("model sweep 2 "))
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text, True)
+
+    def test_missing_pole_fails_at_the_corner(self):
+        lines = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).splitlines()
+        text = "\n".join(line for line in lines if not line.startswith("model pole"))
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text, True)
+
+    def test_chain_needs_every_code(self):
+        text = "\n".join(f"model chain {code} {9 + 0.2 * code}" for code in LINEARITY_CODES if code != 48)
+        with self.assertRaises(MeasureError):
+            model.parse_chain(text)
+
+    def test_model_gains_garbled_or_short(self):
+        good = "\n".join(f"{code} {9 + 0.2 * code}" for code in range(64))
+        self.assertEqual(len(model.parse_model_gains(good)), 64)
+        with self.assertRaises(MeasureError):
+            model.parse_model_gains(good.replace("17 12.4", "17 12.4.0"))
+        with self.assertRaises(MeasureError):
+            model.parse_model_gains("\n".join(good.splitlines()[:-1]))
+        with self.assertRaises(MeasureError):
+            model.parse_model_gains(good.replace("5 10", "5 nan"))
+
+
+class Environment(unittest.TestCase):
+    def test_outside_signoff_fails(self):
+        saved = dict(os.environ)
+        try:
+            for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
+                del os.environ[name]
+            self.assertEqual(model.main(), 2)
+            os.environ.update({"SIGNOFF_DIR": "/nonexistent", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
+                               "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+                               "SPICE_USERINIT_DIR": "/nonexistent"})
+            self.assertEqual(model.main(), 2)
+        finally:
+            os.environ.clear()
+            os.environ.update(saved)
+
+
+class Compare(unittest.TestCase):
+    def setUp(self):
+        self.model = {code: 9.0 + 0.22 * code for code in range(64)}
+        self.chain = {code: self.model[code] for code in LINEARITY_CODES}
+
+    def test_worst_difference_either_sign(self):
+        for high, low in ((0.12, -0.2), (0.2, -0.12)):
+            chain = dict(self.chain)
+            chain[8] -= high
+            chain[40] -= low
+            figures = model.compare(self.model, chain)
+            self.assertAlmostEqual(figures["agreement_db"], 0.2)
+            self.assertEqual(figures["agreement_code"], 8 if high > abs(low) else 40)
+
+    def test_straight_line(self):
+        figures = model.compare(self.model, self.chain)
+        self.assertAlmostEqual(figures["deviation_db"], 0.0)
+        self.assertAlmostEqual(figures["min_step_db"], 0.22)
+        self.assertAlmostEqual(figures["model_range_db"], 63 * 0.22)
+
+    def test_negative_step_between_sampled_codes(self):
+        gains = dict(self.model)
+        gains[4] = gains[3] - 0.1
+        figures = model.compare(gains, self.chain)
+        self.assertAlmostEqual(figures["min_step_db"], -0.1)
+
+
+if __name__ == "__main__":
+    unittest.main()
