@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
 
-.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings model-records layout layout-png clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings model-records datasheet-figures layout layout-png clean
 
 test: unit signoff
 
@@ -85,6 +85,12 @@ sweeps/model_records.txt: sweeps/model_records.py benches/model.py model/scalvo_
 	@test "$$(grep -c -E '^model (tt|ss_cold|ss_hot|ff_cold|ff_hot): agreement_db=' build/model/records.log)" = 5 || { echo "the model bench printed no figures at some corner" >&2; exit 1; }
 	python3 sweeps/model_records.py build/signoff/scalvo.sim.model/spec/model > $@.tmp
 	@mv $@.tmp $@
+
+# the tables of the datasheet, from the run that make test leaves; RUN names it
+datasheet-figures:
+	@test -n "$(RUN)" || { echo "name the run: make datasheet-figures RUN='...'" >&2; exit 1; }
+	python3 doc/datasheet_figures.py build/signoff/scalvo "$(RUN)" > doc/datasheet_figures.rst.tmp
+	@mv doc/datasheet_figures.rst.tmp doc/datasheet_figures.rst
 
 layout: build/layout/exponential_converter.gds build/layout/gain_core.gds
 

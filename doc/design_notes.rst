@@ -391,6 +391,11 @@ and layout fault of ``signoff/scalvo_core.toml``, took 6892 s of user and 144 s 
 2 cores, where the same CPU time would take about an hour. The earlier whole run on the schematic
 took about 20 CPU-minutes.
 
+The model bench and its fault added about 35 CPU-minutes. A whole ``.ci/run`` on a clean clone
+of commit 3588251 took 8826 s of user and 185 s of system CPU time (about 150 CPU-minutes) and
+23 minutes 31 seconds of wall time on 8 cores, of which the spec rows of ``signoff/scalvo.toml``
+took 1058 s of wall time and its two faults 306 s.
+
 The extraction made the transient benches about five times slower. With ``signoff sim`` one
 corner at a time at tt, compression took 247 s of CPU and chain 252 s, against 45 s and 36 to
 45 s on the schematic, so both now exceed the minute a bench was planned to take, and the whole
@@ -420,3 +425,54 @@ the schematic's to 0.01 uA at tt at codes 0 and 63 (``sweeps/core_currents.py`` 
 schematic in both). The bandwidth at ss_hot fell
 from 184 MHz on the schematic to 170 MHz on the extraction, and the CMFB margin at ff_hot from
 57.9 to 52.3 deg.
+
+Model
+-----
+
+The model (``model/scalvo_model.sv``) composes four laws, each taken from a block simulation that
+the model bench makes at the corner it is given. The DAC's six bit currents are read through a
+0 V probe in dac_out with one bit set at a time. The converter and the core are swept with the DAC
+at code 0 and a bench current of 0 to the full-scale DAC current pushed from dac_dump into
+dac_out, so that R_dac carries the swept current and the lift carries the whole DAC current, as in
+the chain. A 0 V probe in itail gives the tail current. The converter law is ln(itail) quadratic
+in the DAC current counted in LSBs, and the core law is its gain at 10 MHz cubic in ln(itail). The
+input stage and the buffer are each one figure in dB. Pole, output offset and the core's limit
+come from the top of the sweep. The corner and its two other temperatures and two other supplies
+are each characterised this way. The model blends the five gain curves by quadratic
+interpolation along each axis, so it is exact at the characterised points and has no term for
+temperature and supply acting together.
+
+At tt the exponent is 0.0401 per LSB, against I_LSB·R_dac/V_T = 0.511 uA · about 2.0 kohm /
+25.9 mV = 0.040 by hand. The quadratic term takes 1.3 % off the tail current at code 63. At the
+five sweep points the converter law is within 0.07 % of the tail current at four corners and
+0.39 % at ff_hot, where the quadratic term changes sign, and the core law is within 0.004 dB.
+The input stage's gain moves by under 0.004 dB over the sweep.
+
+**Hand runs of the characterisation deck read 0.085 dB high.** Run with ngspice alone, the deck
+gave 9.194 dB at code 0 at tt against the linearity bench's 9.109 dB, at every code alike. The
+kit's models need ``ngbehavior=hsa``, which the sign-off's ngspice start-up file sets through
+``SPICE_USERINIT_DIR``. The bench now refuses to run without that file, and matches the chain to
+0.004 dB at tt.
+
+**A chain code lost from the printout.** ngspice's notes on standard error, written to the same
+file, split an echoed line, and the bench stopped at code 48 for want of a figure. Standard output
+and standard error are kept apart and only standard output is parsed.
+
+**The characterisation took 2.5 minutes a point with reset between codes.** ``alterparam`` with
+``reset`` solves every operating point from nothing. The deck changes the code and the injected
+current with ``alter`` instead, so each operating point starts from the one before, and takes
+about 50 s at the corner and 25 s at each other point, with five sweep points. The whole bench
+takes 3.3 CPU-minutes a corner with its chain run, against the three planned.
+
+**The model's compression is high.** The limit comes from a tanh fitted to the DC transfer from
+the source to the core outputs, scaled by the buffer. At tt the model's 1 dB compression is
+758 mVpp against 629 mVpp on transistors (``compression`` bench), so the 10 MHz drive and the
+followers compress earlier than the core's DC transfer shows. The model's compression is printed
+(``model_p1db_mvpp``) and judged by no row.
+
+**The bit-2 fault and the transistor rows.** With bit 2's cell at two units, the model's smallest
+step is -0.227 dB at tt and -0.234 dB at ss_cold, and its agreement with the chain stays at
+0.004 and 0.005 dB, so the model follows the faulty circuit. The linearity bench with the same
+fault (``signoff sim signoff/scalvo.toml linearity --samples 0`` on a patched copy) met both rows
+at all five corners: a deviation of 0.377 to 0.454 dB and a smallest step of +0.0001 to +0.0002 dB,
+since codes 2 and 4 then carry two units each.

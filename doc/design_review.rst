@@ -178,11 +178,15 @@ all 64 codes at the five corners.
      - A bit-3 cell with six units, planned as the model fault, is also seen by the 16
        transistor codes.
      - low
-     - The model fault will be a bit-2 cell with two units, aimed at model_monotonic.
-     - model, not built yet
+     - The model fault is a bit-2 cell with two units, aimed at model_monotonic
+       (``tests/faults/dac_bit2_two_units.patch``). With it the model's smallest step is
+       -0.23 dB, and no transistor row catches it: the linearity bench gives 0.38 to 0.45 dB of
+       deviation and a smallest step of +0.0001 dB at the five corners.
+     - ``model`` (model_monotonic); linearity on a patched copy, outside CI
    * - D10
      - The 16 linearity codes weight the low end, so their deviation at ss_cold (0.21 dB) is
        0.1 dB under that of all 64 codes.
      - low
-     - None for the transistor rows, which the specification sets at 16 codes.
-     - model_deviation, not built yet
+     - None for the transistor rows, which the specification sets at 16 codes. The model's
+       64-code deviation is 0.31 dB at ss_cold.
+     - ``model`` (model_deviation)

@@ -1,0 +1,171 @@
+Scalvo datasheet
+================
+
+Scalvo is a fully differential IF variable-gain amplifier on SKY130 whose gain in dB is a straight
+line in a 6-bit gain word. It gives 13.7 dB of range in 63 steps of 0.22 dB at 10 MHz, from
+9.1 to 22.8 dB at tt, and 208 MHz of bandwidth at the top code (transistors with the drawn core
+extracted, in the run that the tables below name). The
+slope holds from -40 to 125 C because the gain is set by an exponential current converter whose
+exponent is a ratio of two res_high_po resistors times ln 8 times the code, free of temperature.
+
+A binary DAC of PTAT unit currents drops I_DAC·R_dac between the bases of two pnp_05v5 devices.
+An OTA forces the emitter of the output PNP to that of the reference PNP, so its emitter current
+is I_ref·exp(I_DAC·R_dac/V_T). A PMOS mirror copies it to the tail of an NMOS gain core between a
+PTAT-biased degenerated input stage (about 11 dB) and a source-follower output buffer (about
+-1.6 dB) that is AC coupled through a MIM high-pass.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - Pin
+     - Type
+     - Function
+   * - vdd, vss
+     - supply
+     - Single supply, 1.62 to 1.98 V
+   * - inp, inn
+     - input
+     - Differential signal, DC coupled, 0.9 V common mode
+   * - outp, outn
+     - output
+     - Differential output, about 0.5 V common mode, AC coupled inside the cell
+   * - ibias
+     - input
+     - 20 uA constant current into the pin, about 0.6 V
+   * - g5 to g0
+     - input
+     - Gain word, CMOS levels, g5 is the MSB and word 63 is the highest gain
+   * - pd
+     - input
+     - Power-down, CMOS levels, high is off
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -40 to 125 C
+   * - Source
+     - 1 kohm differential (500 ohm per side) at 0.9 V common mode
+   * - Load
+     - 0.5 pF per side and 10 kohm differential
+   * - Bias
+     - 20 uA into ibias
+   * - Gain word and pd drive
+     - 0 or vdd through 1 kohm with 1 ns edges
+
+The gain is referred to the source EMF. The gain word is static; a change of word settles in the
+converter loop, and the output high-pass (corner under 500 kHz) blocks the DC offsets of the input
+stage and the core.
+
+Electrical characteristics
+--------------------------
+
+.. include:: datasheet_figures.rst
+
+Power-down and wake-up
+----------------------
+
+With pd high every gate line is clamped, the 20 uA bias is sunk inside the bias block, and no
+branch draws current from vdd. The supply current is then 1.5 uA at tt and 7.7 uA at the fast
+corners, both at 125 C, against the stretch limit of 10 uA. After pd is released, the code-0 tone
+is within 1 dB of its settled amplitude 1.80 us later at tt and 3.52 us later at ss_cold. The
+converter loop winds up while its emitters charge, so the tone first overshoots its settled
+amplitude by up to 14.9 dB at tt and 18.7 dB at ss_cold. These figures are from the ``chain``
+bench in the run that the tables name.
+
+Area
+----
+
+The drawn core is exponential_converter, 102.7 x 98.5 um (10116 um2), and gain_core,
+116.6 x 129.3 um (15064 um2), 25180 um2 together, from ``signoff run signoff/scalvo_core.toml``
+in the run that the tables name. The other five blocks are not drawn.
+
+Model
+-----
+
+``model/scalvo_model.sv`` gives the gain in dB against the gain word, temperature and supply,
+with a single pole, an output offset and a tanh compression. Its parameters come from block
+simulations that the ``model`` bench makes at the corner it runs: the DAC bit currents, the
+converter's tail current against the DAC current, the core's gain against its tail current, and
+the gains of the input stage and the buffer, at the corner and at its two other temperatures and
+supplies. It agrees with a transistor run at the 16 linearity codes within 0.021 dB at every
+corner (table above).
+
+``make model-records`` runs the model from -40 to 125 C in steps of 15 C at 1.62, 1.8 and 1.98 V
+with each corner's parameters (``sweeps/model_records.txt``). Over temperature the range moves by
++0.14 dB at tt, +0.32 dB at the ss corners and -0.23 dB at the ff corners, at every supply. Over
+supply the range falls by about 0.4 dB from 1.62 to 1.98 V at every corner, from 14.08 to 13.52 dB
+at tt, while the slope stays within 0.2138 to 0.2311 dB per code. The worst 64-code deviation is
+0.309 dB (ss corners at -40 C and 1.62 V), and the smallest step 0.183 dB. These are model
+figures. The binding rows are the transistor rows above.
+
+The model's compression comes from the DC transfer of the input stage and core and reads 758 mVpp
+at tt, above the 629 to 901 mVpp of the transistor ``compression`` bench, because the 10 MHz drive
+and the followers compress earlier than that DC transfer shows.
+
+Open rows
+---------
+
+The change in gain range from -40 to 125 C under mismatch (mean + 3 sigma of 30 seeds, at most
+0.5 dB) is 0.65 dB at ss_cold and is not met. Without mismatch the change runs from +0.32 dB at
+ss_cold through +0.14 dB at tt to -0.25 dB at the ff corners, and the PTAT loop's offsets add about
+0.3 dB. Four attempts to centre it are recorded in the design notes. Every other row of the
+specification is met.
+
+Changes from the BiCMOS original
+--------------------------------
+
+Scalvo takes its gain control from the exponential converter of *Temperature Compensated dB-linear
+Digitally Controlled Variable Gain Amplifier with DC Offset Cancellation* (sections III.A and
+III.B), a SiGe BiCMOS design, and differs from it in three ways.
+
+The signal stages are MOS. The original's signal path runs on fast HBTs, and SKY130 has no fast
+HBT: its only bipolar devices are the vertical pnp_05v5, whose collector is the substrate. The
+PNPs are kept for the converter alone, which works on emitter currents, and the input stage, the
+gain core and the buffer are nfet_01v8_lvt.
+
+The converter spans about 24 dB of current. A bipolar pair's gain is proportional to its tail
+current, but the MOS core's gain follows the square root of its current in strong inversion and
+approaches the current itself in weak inversion. To cover 12 dB of gain or more, the converter
+must give about twice that range of current, and a PTAT and constant pedestal straightens the low
+end where the pair leaves strong inversion.
+
+There is no 50 ohm input match. Scalvo drives an on-chip filter and ADC, so its input sees an
+on-chip source of 1 kohm differential, and the gate of the input pair takes that source directly.
+
+Figures
+-------
+
+.. figure:: gain_vs_code.png
+
+   Gain at 10 MHz against the gain word at -40, 27 and 125 C, tt at 1.8 V. Transistors, with
+   exponential_converter and gain_core from the extraction of their layout and the other blocks
+   from their schematics (``make plots``).
+
+.. figure:: deviation_vs_code.png
+
+   Deviation from each temperature's least-squares line over the 64 words, from the same run.
+
+.. figure:: gain_vs_frequency.png
+
+   Gain against frequency at words 0, 32 and 63, tt, 1.8 V, 27 C, from the same run.
+
+.. figure:: exponential_converter.png
+
+   Drawn exponential_converter, 102.7 x 98.5 um (``make layout-png``).
+
+.. figure:: gain_core.png
+
+   Drawn gain_core, 116.6 x 129.3 um (``make layout-png``).

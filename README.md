@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 26b80d8. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 3588251. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -52,9 +52,13 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 5.4 us | ss_hot | met |
 | Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.65 dB | ff_hot | met |
 | Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.65 dB | ss_cold | not met, pending |
-| Model rows (agreement, deviation, smallest step) | | | | not built, pending |
+| Model against transistors, 16 linearity codes (model) | at most 0.3 dB | 0.021 dB | ff_hot | met |
+| Deviation from the least-squares line, 64 codes (model) | at most 0.5 dB | 0.31 dB | ss_cold | met |
+| Smallest gain step, 64 codes (model) | at least 0 dB | 0.186 dB | ss_cold | met |
 
-The last two measured rows are the project's own, added for the matching of the PTAT loop. At tt
+The two rows under mismatch are the project's own, added for the matching of the PTAT loop. The
+three model rows compare the real-number model with its own transistor run (see Model below), and
+the datasheet, `doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt
 and code 63 the stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output
 buffer). The two stability rows of `scalvo_core.toml` give the same margins on the drawn cells.
 The same run printed figures without rows:
@@ -64,7 +68,8 @@ The same run printed figures without rows:
 | Wake-up time, pd release to the code-0 tone within 1 dB | 1.80 us at tt, 3.52 us worst | ss_cold |
 | Peak tone during wake-up over its settled amplitude | 14.9 dB at tt, 18.7 dB worst | ss_cold |
 | Cancel pair loop gain, code 63, 30 seeds | 0.157 mean, 0.171 highest (latch at 1) | ff_cold |
-| Core differential output resistance over the load halves, code 63 | 1.027 highest | ff_cold |
+| Core differential output resistance over the load halves, code 63 | 1.027 highest at the five corners, 1.030 highest of the 150 seeds | tt |
+| Model 1 dB compression, code 63 | 758 mVpp at tt, 605 mVpp lowest | ss_cold |
 
 The wake-up overshoot comes from the converter loop winding up while its emitters charge, and is
 described in the design notes.
@@ -88,6 +93,23 @@ core outputs run on met3 straps with met4 spines and extract at about 41 fF each
 the inner nets that the benches read are labelled on metal. `make layout-png` renders
 `doc/exponential_converter.png` and `doc/gain_core.png` from the GDS.
 
+## Model
+
+`model/scalvo_model.sv` is a real-number SystemVerilog model of Scalvo: gain in dB against the
+gain word, temperature and supply, a single pole, an output offset and a tanh compression. It is
+built from the circuit's laws (DAC bit currents, the converter's exponential, the core's gain
+against its tail current, and the fixed stages), and the bench `model` of
+`signoff/scalvo.toml` (`benches/model.py`) takes each coefficient from block simulations at the
+corner it runs, writes them to `model.params` in its run folder, runs the model over all 64 words
+in Icarus and compares it with its own transistor run at the 16 linearity codes. The testbench
+`model/scalvo_model_tb.sv` checks every word for a finite gain and fails on an unreadable
+parameter file:
+
+    iverilog -g2012 -o build/model.vvp model/scalvo_model.sv model/scalvo_model_tb.sv
+    vvp -n build/model.vvp +parameters=FILE +gains=OUT +temp=27 +vdd=1.8 +compression=yes
+
+`+temp`, `+vdd` and `+compression` may be left out. The datasheet is `doc/datasheet.rst`.
+
 ## Commands
 
 The main job runs the whole chain at the typical corner and prints the gain at the 16 sampled
@@ -102,8 +124,11 @@ every configuration in `signoff/`:
 
 `.ci/run` installs what is missing and runs `make test` with an empty home folder. The sizing
 sweeps are `make device-table` and `make core-gain`, the core's branch currents `make
-core-currents`, and the runs at the crossings of process, supply, temperature and passives `make
-crossings`. Their tables are committed in `sweeps/`.
+core-currents`, the runs at the crossings of process, supply, temperature and passives `make
+crossings`, and the model over temperature and supply at each corner's parameters `make
+model-records`. Their tables are committed in `sweeps/`. `make plots` draws the datasheet's
+curves from a transistor run at tt (it installs matplotlib in a virtual environment under
+`build/`), and `make layout-png` the layout pictures.
 
 ## Sign-off
 
@@ -115,8 +140,8 @@ specification, with the two drawn cells simulated from their extraction, and
 `signoff/scalvo_core.toml` holds the drawn cells' own checks and stability rows. Rows that are
 not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
-It also needs ngspice (version 45 was used), Magic, Netgen and KLayout for the sign-off's layout
-checks, the SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 and GNU make, and a Python with
+It also needs ngspice (version 45 was used), Icarus Verilog (version 13) for the model, Magic,
+Netgen and KLayout for the sign-off's layout checks, the SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 and GNU make, and a Python with
 the klayout module (`$PYTHON_EXE`) for the layout scripts.
 
 ## Contents
