@@ -13,10 +13,6 @@ BITS = 6
 SWEEP_STEPS = 4
 COMPRESSION_EMF = (0.0, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.12)
 CORE_ORDER = 3
-TONE_HZ = 10e6
-POINT_FIELDS = ("temp_c", "vdd_v", "lsb_a") + tuple(f"bit{k}_a" for k in range(BITS)) + (
-    "tail0_a", "exponent1", "exponent2") + tuple(f"core{k}_db" for k in range(CORE_ORDER + 1)) + (
-    "input_db", "buffer_db", "pole_hz", "offset_v", "limit_v")
 
 
 # the characterised points: the corner itself first, then the other two temperatures and supplies
@@ -97,6 +93,10 @@ def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
             f'echo "model dac {code} $&idac"',
         ]
     lines += [
+        "let supply = v(vdd)",
+        'echo "model supply $&supply"',
+    ]
+    lines += [
         "set full = \"$&idac\"",
         "",
         "* converter and core against the injected dac current, at code 0",
@@ -144,9 +144,13 @@ def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
 
 # output of the characterisation deck
 
-def parse_characterisation(text, with_corner_figures):
-    dac, sweep, dc, pole = {}, [], [], None
+def parse_characterisation(text, with_corner_figures, temp, vdd):
+    """The deck's figures, after a check that it ran at the temperature and supply it was given."""
+    dac, sweep, dc, pole, supply = {}, [], [], None, None
+    temperatures = set()
     for line in text.splitlines():
+        if line.startswith("Doing analysis at TEMP = "):
+            temperatures.add(round(float(line.split("=")[1].split()[0]), 6))
         fields = line.split()
         if not fields or fields[0] != "model":
             continue
@@ -165,8 +169,14 @@ def parse_characterisation(text, with_corner_figures):
             pole = values[0]
         elif kind == "dc" and len(values) == 3:
             dc.append(values)
+        elif kind == "supply" and len(values) == 1:
+            supply = values[0]
         else:
             raise MeasureError(f"unexpected line: {line.strip()}")
+    if temperatures != {round(temp, 6)}:
+        raise MeasureError(f"deck for {temp} C ran at {sorted(temperatures) or 'no stated temperature'}")
+    if supply is None or abs(supply - vdd) > 1e-6:
+        raise MeasureError(f"deck for {vdd} V ran at {supply} V")
     expected = [0] + [1 << k for k in range(BITS)] + [63]
     if sorted(dac) != sorted(expected):
         raise MeasureError(f"dac currents at codes {sorted(dac)}, expected {expected}")
@@ -249,7 +259,7 @@ def point_parameters(data, temp, vdd, with_corner_figures):
         raise MeasureError("tail current not positive")
     exponent = polyfit(units, [math.log(t) for t in tails], 2)
     tail0 = math.exp(exponent[0])
-    core = polyfit([math.log(t / tail0) for t in tails], [row[3] for row in sweep], 3)
+    core = polyfit([math.log(t / tail0) for t in tails], [row[3] for row in sweep], CORE_ORDER)
     parameters = {
         "temp_c": temp,
         "vdd_v": vdd,
@@ -441,7 +451,7 @@ def main():
         all_parameters = []
         for index, (t, v) in enumerate(points(temp, vdd)):
             output = spice(folder, f"characterise_{index}", characterise_deck(header, netlist, top, t, v, index == 0))
-            data = parse_characterisation(output, index == 0)
+            data = parse_characterisation(output, index == 0, t, v)
             all_parameters.append(point_parameters(data, t, v, index == 0))
         parameters = os.path.join(folder, "model.params")
         with open(parameters, "w") as handle:

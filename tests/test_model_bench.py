@@ -12,9 +12,10 @@ from measure import LINEARITY_CODES, MeasureError  # noqa: E402
 
 def characterisation_text(exponent, core, with_corner_figures=True, lsb=0.5e-6, tail0=3.5e-6):
     """A deck's printout from a known converter and core law."""
-    lines = [f"model dac 0 {1e-11}"]
+    lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", f"model dac 0 {1e-11}"]
     lines += [f"model dac {1 << k} {(1 << k) * lsb + 1e-11}" for k in range(6)]
     lines.append(f"model dac 63 {63 * lsb + 1e-11}")
+    lines.append("model supply 1.8")
     for step in range(model.SWEEP_STEPS + 1):
         inject = 63 * lsb * step / model.SWEEP_STEPS
         units = inject / lsb
@@ -82,7 +83,7 @@ class Fits(unittest.TestCase):
 
     def test_parameters_from_known_laws(self):
         exponent, core = (0.04, -3e-6), (-0.3, 4.8, 0.6, -0.14)
-        data = model.parse_characterisation(characterisation_text(exponent, core), True)
+        data = model.parse_characterisation(characterisation_text(exponent, core), True, 27.0, 1.8)
         parameters = model.point_parameters(data, 27.0, 1.8, True)
         self.assertAlmostEqual(parameters["exponent1"], 0.04, places=6)
         self.assertAlmostEqual(parameters["exponent2"], -3e-6, places=9)
@@ -97,7 +98,7 @@ class Fits(unittest.TestCase):
         self.assertEqual(parameters["offset_v"], 1e-4)
 
     def test_off_corner_point_has_no_pole(self):
-        data = model.parse_characterisation(characterisation_text((0.04, 0.0), (0, 5, 0, 0), False), False)
+        data = model.parse_characterisation(characterisation_text((0.04, 0.0), (0, 5, 0, 0), False), False, 27.0, 1.8)
         self.assertNotIn("pole_hz", model.point_parameters(data, -40.0, 1.8, False))
 
 
@@ -105,19 +106,30 @@ class Parsing(unittest.TestCase):
     def test_garbled_number_fails(self):
         text = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).replace("model dac 4 ", "model dac 4 2.0e-6x ")
         with self.assertRaises(MeasureError):
-            model.parse_characterisation(text, True)
+            model.parse_characterisation(text, True, 27.0, 1.8)
 
     def test_missing_sweep_point_fails(self):
         lines = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).splitlines()
         text = "\n".join(line for line in lines if not line.startswith("model sweep 2 "))
         with self.assertRaises(MeasureError):
-            model.parse_characterisation(text, True)
+            model.parse_characterisation(text, True, 27.0, 1.8)
 
     def test_missing_pole_fails_at_the_corner(self):
         lines = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).splitlines()
         text = "\n".join(line for line in lines if not line.startswith("model pole"))
         with self.assertRaises(MeasureError):
-            model.parse_characterisation(text, True)
+            model.parse_characterisation(text, True, 27.0, 1.8)
+
+    def test_wrong_temperature_or_supply_fails(self):
+        text = characterisation_text((0.04, 0.0), (0, 5, 0, 0))
+        self.assertIn("dac", model.parse_characterisation(text, True, 27.0, 1.8))
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text, True, 125.0, 1.8)
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text, True, 27.0, 1.98)
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text.replace("TEMP = 27.000000", "TEMP = 26.000000", 1)
+                                         + "\nDoing analysis at TEMP = 27.000000", True, 27.0, 1.8)
 
     def test_chain_needs_every_code(self):
         text = "\n".join(f"model chain {code} {9 + 0.2 * code}" for code in LINEARITY_CODES if code != 48)
