@@ -1,6 +1,7 @@
 import math
 import os
 import sys
+import tempfile
 import unittest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -161,6 +162,16 @@ class Environment(unittest.TestCase):
         finally:
             os.environ.clear()
             os.environ.update(saved)
+
+
+class ModelRun(unittest.TestCase):
+    def test_garbled_parameters_stop_the_bench(self):
+        with tempfile.TemporaryDirectory() as folder:
+            build = model.compile_model(folder)
+            gains, _ = model.model_gains(folder, build, os.path.join(ROOT, "tests", "cases", "model_tt.params"))
+            self.assertEqual(len(gains), 64)
+            with self.assertRaises(MeasureError):
+                model.model_gains(folder, build, os.path.join(ROOT, "tests", "cases", "model_garbled.params"))
 
 
 class Compare(unittest.TestCase):
