@@ -77,6 +77,12 @@ module scalvo_model_tb;
     end
     $fclose(out);
 
+    // large-signal output at the top word
+    gain_word = 63;
+    #1;
+    tone(1.0e-3, fundamental);
+    if (fundamental <= 0.0) fail("no output tone at word 63");
+
     // power-down
     pd = 1;
     #1;
@@ -85,8 +91,6 @@ module scalvo_model_tb;
 
     // 1 db compression at word 63, output in differential mvpp
     if ($value$plusargs("compression=%s", compression)) begin
-      gain_word = 63;
-      #1;
       tone(1.0e-4, fundamental);
       linear = fundamental / 1.0e-4;
       if (!finite(linear) || linear <= 0.0) fail("no linear-signal tone");
