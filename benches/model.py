@@ -64,25 +64,28 @@ def code_lines(code, vdd):
     return [f"alter vg{k} dc={vdd if code >> k & 1 else 0}" for k in range(BITS)]
 
 
-def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
-    lines = [
-        "scalvo model characterisation",
+def deck_head(title, header, netlist, top, overrides=()):
+    """The chain as the linearity bench drives it, with the corner's header and cells."""
+    return [
+        title,
         f".include {header}",
-        f".temp {temp}",
-        f".param vdd={vdd}",
+        *overrides,
         f".include {netlist}",
         f".include {top}",
         f".include {ROOT}/benches/fixture.spice",
         f".include {ROOT}/benches/code.spice",
+        f".include {ROOT}/benches/source_ac.spice",
         "Vdd vdd 0 {vdd}",
-        "Vcm cm 0 0.9",
-        "Vsrc_p src_p cm dc 0 ac 0.5",
-        "Vsrc_n src_n cm dc 0 ac 0.5 180",
-        "Rsrc_p src_p inp 500",
-        "Rsrc_n src_n inn 500",
         "",
         ".control",
         "set num_threads=1",
+    ]
+
+
+def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
+    lines = deck_head("scalvo model characterisation", header, netlist, top,
+                      [f".temp {temp}", f".param vdd={vdd}"])
+    lines += [
         "",
         "* dac bit currents into the converter",
     ]
@@ -294,17 +297,9 @@ def parameter_text(corner, all_parameters):
 # fresh chain run at the sixteen linearity codes
 
 def chain_deck(header, netlist):
-    lines = [
-        "scalvo chain at the linearity codes, for the model",
-        f".include {header}",
-        f".include {netlist}",
-        f".include {ROOT}/spice/scalvo.spice",
-        f".include {ROOT}/benches/fixture.spice",
-        f".include {ROOT}/benches/code.spice",
-        f".include {ROOT}/benches/source_ac.spice",
-        "Vdd vdd 0 {vdd}",
-        ".control",
-        "set num_threads=1",
+    lines = deck_head("scalvo chain at the linearity codes, for the model", header, netlist,
+                      f"{ROOT}/spice/scalvo.spice")
+    lines += [
         f"foreach code {' '.join(str(code) for code in LINEARITY_CODES)}",
         "  alterparam code=$code",
         "  reset",
