@@ -18,9 +18,9 @@ signoff: layout
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
-chain:
-	signoff sim signoff/scalvo.toml linearity --corner tt
-	signoff sim signoff/scalvo.toml chain --corner tt
+# simulating targets build the drawn cells first, since their rows run on the extraction
+chain: layout
+	signoff sim signoff/scalvo.toml linearity chain --corner tt -j 2
 
 sweeps: device-table core-gain core-currents
 
