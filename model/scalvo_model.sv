@@ -1,7 +1,8 @@
 `timescale 1ns / 1ps
 
 module scalvo_model #(
-  parameter real STEP_NS = 0.05
+  parameter real STEP_NS = 0.05,
+  parameter real OFFSET_V = 0.0
 ) (
   input  logic [5:0] gain_word,
   input  logic       pd,
@@ -17,6 +18,7 @@ module scalvo_model #(
   localparam int CORE_TERMS = 4;
   localparam real TONE_HZ = 10.0e6;
   localparam real PI = 3.141592653589793;
+  localparam real OFFSET_BOUND_V = 15.0e-3;
 
   // characterised points: 0 is the corner, 1 and 2 its other temperatures, 3 and 4 its other supplies
   real point_temp_c [0:POINTS-1];
@@ -30,7 +32,6 @@ module scalvo_model #(
   real input_db     [0:POINTS-1];
   real buffer_db    [0:POINTS-1];
   real pole_hz;
-  real offset_v;
   real limit_v;
   bit  loaded = 0;
 
@@ -89,60 +90,123 @@ module scalvo_model #(
     return value == value && value < 1.0e300 && value > -1.0e300;
   endfunction
 
-  // strings read by %s sit at the low end of the register
-  function automatic logic [7:0] leading(logic [8*32-1:0] word);
-    for (int k = 31; k >= 0; k--)
-      if (word[8*k +: 8] != 0) return word[8*k +: 8];
-    return 0;
+  function automatic bit digit(byte c);
+    return c >= "0" && c <= "9";
   endfunction
 
-  task automatic load(input string path);
-    integer fd, count, p, seen;
+  // character codes rather than "\t" and "\r", which icarus reads as the letters t and r
+  function automatic bit blank(byte c);
+    return c == 8'd32 || c == 8'd9 || c == 8'd10 || c == 8'd13;
+  endfunction
+
+  // the line split at blanks into fields; $sscanf is not used because verilator and icarus differ on it
+  string fields[$];
+
+  function automatic void split(string line);
+    int first = -1;
+    fields.delete();
+    for (int k = 0; k <= line.len(); k++) begin
+      if (k == line.len() || blank(line[k])) begin
+        if (first >= 0) fields.push_back(line.substr(first, k - 1));
+        first = -1;
+      end else if (first < 0) first = k;
+    end
+  endfunction
+
+  function automatic bit whole_number(string text);
+    if (text.len() == 0) return 0;
+    for (int k = 0; k < text.len(); k++)
+      if (!digit(text[k])) return 0;
+    return 1;
+  endfunction
+
+  // sign, digits with at most one point, then an optional exponent
+  function automatic bit real_number(string text);
+    int k = 0;
+    int mantissa = 0;
+    if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
+    while (k < text.len() && digit(text[k])) begin k++; mantissa++; end
+    if (k < text.len() && text[k] == ".") begin
+      k++;
+      while (k < text.len() && digit(text[k])) begin k++; mantissa++; end
+    end
+    if (mantissa == 0) return 0;
+    if (k < text.len() && (text[k] == "e" || text[k] == "E")) begin
+      int exponent = 0;
+      k++;
+      if (k < text.len() && (text[k] == "+" || text[k] == "-")) k++;
+      while (k < text.len() && digit(text[k])) begin k++; exponent++; end
+      if (exponent == 0) return 0;
+    end
+    return k == text.len();
+  endfunction
+
+  // one line of numbers: point, name and value
+  string keys[$];
+  int set_fields [0:POINTS-1];
+
+  task automatic take(input string path, input string line);
+    integer p;
     real value;
-    reg [8*256-1:0] line;
-    reg [8*32-1:0] name, rest;
-    int set_fields [0:POINTS-1];
+    string name, key;
+
+    if (fields.size() != 3 || !whole_number(fields[0]) || !real_number(fields[2]))
+      $fatal(1, "model: %0s: garbled line: %0s", path, line);
+    p = fields[0].atoi();
+    name = fields[1];
+    value = fields[2].atoreal();
+    if (p >= POINTS || !finite(value))
+      $fatal(1, "model: %0s: garbled line: %0s", path, line);
+    key = $sformatf("%0d %0s", p, name);
+    foreach (keys[k])
+      if (keys[k] == key) $fatal(1, "model: %0s: repeated line: %0s", path, line);
+    keys.push_back(key);
+
+    // icarus compares strings in a case statement as vectors of no width, so this is an if chain
+    if (name == "temp_c") point_temp_c[p] = value;
+    else if (name == "vdd_v") point_vdd_v[p] = value;
+    else if (name == "lsb_a") lsb_a[p] = value;
+    else if (name == "bit0_a") bit_a[p][0] = value;
+    else if (name == "bit1_a") bit_a[p][1] = value;
+    else if (name == "bit2_a") bit_a[p][2] = value;
+    else if (name == "bit3_a") bit_a[p][3] = value;
+    else if (name == "bit4_a") bit_a[p][4] = value;
+    else if (name == "bit5_a") bit_a[p][5] = value;
+    else if (name == "tail0_a") tail0_a[p] = value;
+    else if (name == "exponent1") exponent1[p] = value;
+    else if (name == "exponent2") exponent2[p] = value;
+    else if (name == "core0_db") core_db[p][0] = value;
+    else if (name == "core1_db") core_db[p][1] = value;
+    else if (name == "core2_db") core_db[p][2] = value;
+    else if (name == "core3_db") core_db[p][3] = value;
+    else if (name == "input_db") input_db[p] = value;
+    else if (name == "buffer_db") buffer_db[p] = value;
+    else if (name == "pole_hz" && p == 0) pole_hz = value;
+    else if (name == "limit_v" && p == 0) limit_v = value;
+    else if (name == "pole_hz" || name == "limit_v") $fatal(1, "model: %0s: %0s only at point 0", path, name);
+    else $fatal(1, "model: %0s: unknown name in: %0s", path, line);
+    set_fields[p] += 1;
+  endtask
+
+  task automatic load(input string path);
+    integer fd;
+    string line, first;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %0s", path);
+    keys.delete();
     for (int k = 0; k < POINTS; k++) set_fields[k] = 0;
-    seen = 0;
-    while ($fgets(line, fd)) begin
-      if ($sscanf(line, "%s", name) != 1 || leading(name) == "#") continue;
-      count = $sscanf(line, "%d %s %f %s", p, name, value, rest);
-      if (count != 3 || p < 0 || p >= POINTS || !finite(value))
-        $fatal(1, "model: %0s: garbled line: %0s", path, line);
-      case (name)
-        "temp_c":    point_temp_c[p] = value;
-        "vdd_v":     point_vdd_v[p] = value;
-        "lsb_a":     lsb_a[p] = value;
-        "bit0_a":    bit_a[p][0] = value;
-        "bit1_a":    bit_a[p][1] = value;
-        "bit2_a":    bit_a[p][2] = value;
-        "bit3_a":    bit_a[p][3] = value;
-        "bit4_a":    bit_a[p][4] = value;
-        "bit5_a":    bit_a[p][5] = value;
-        "tail0_a":   tail0_a[p] = value;
-        "exponent1": exponent1[p] = value;
-        "exponent2": exponent2[p] = value;
-        "core0_db":  core_db[p][0] = value;
-        "core1_db":  core_db[p][1] = value;
-        "core2_db":  core_db[p][2] = value;
-        "core3_db":  core_db[p][3] = value;
-        "input_db":  input_db[p] = value;
-        "buffer_db": buffer_db[p] = value;
-        "pole_hz":   if (p == 0) pole_hz = value; else $fatal(1, "model: pole_hz only at point 0");
-        "offset_v":  if (p == 0) offset_v = value; else $fatal(1, "model: offset_v only at point 0");
-        "limit_v":   if (p == 0) limit_v = value; else $fatal(1, "model: limit_v only at point 0");
-        default:     $fatal(1, "model: %0s: unknown name in: %0s", path, line);
-      endcase
-      set_fields[p] += 1;
-      seen += 1;
+
+    // a first field that starts with # makes a comment line
+    while ($fgets(line, fd) != 0) begin
+      split(line);
+      if (fields.size() != 0) first = fields[0];
+      if (fields.size() != 0 && first[0] != "#") take(path, line);
     end
     $fclose(fd);
 
     for (int k = 0; k < POINTS; k++)
-      if (set_fields[k] != (k == 0 ? 21 : 18))
+      if (set_fields[k] != (k == 0 ? 20 : 18))
         $fatal(1, "model: %0s: point %0d has %0d fields", path, k, set_fields[k]);
     if (point_temp_c[1] == point_temp_c[0] || point_temp_c[2] == point_temp_c[0] || point_temp_c[1] == point_temp_c[2]
         || point_vdd_v[3] == point_vdd_v[0] || point_vdd_v[4] == point_vdd_v[0] || point_vdd_v[3] == point_vdd_v[4])
@@ -151,6 +215,11 @@ module scalvo_model #(
       $fatal(1, "model: %0s: pole and limit must be positive", path);
     loaded = 1;
   endtask
+
+  // the offset is the user's choice within the datasheet's bound, not a simulated draw
+  initial
+    if (!(OFFSET_V >= -OFFSET_BOUND_V && OFFSET_V <= OFFSET_BOUND_V))
+      $fatal(1, "model: OFFSET_V of %g V is outside +-%g V", OFFSET_V, OFFSET_BOUND_V);
 
   // small-signal gain
   always @* begin
@@ -164,12 +233,13 @@ module scalvo_model #(
   real state = 0.0;
   real alpha;
 
+  // vout is written nonblocking, so a reader that wakes at the same time sees one value in every simulator
   always #(STEP_NS) begin
     if (loaded) begin
       alpha = 1.0 - $exp(-2.0 * PI * pole_hz * STEP_NS * 1.0e-9);
       settled = pd ? 0.0 : limit_v * $tanh(10.0 ** (gain_at_db(0.0) / 20.0) * vin / limit_v);
       state = state + alpha * (settled - state);
-      vout = pd ? 0.0 : state + offset_v;
+      vout <= pd ? 0.0 : state + OFFSET_V;
     end
   end
 

@@ -1,8 +1,11 @@
 `timescale 1ns / 1ps
 
-module scalvo_model_tb;
+module scalvo_model_tb #(
+  parameter real OFFSET_V = 0.0
+);
 
   localparam real STEP_NS = 0.25;
+  localparam real MODEL_STEP_NS = 0.05;
   localparam real TONE_HZ = 10.0e6;
   localparam real PI = 3.141592653589793;
   localparam int SETTLE_CYCLES = 8;
@@ -15,13 +18,19 @@ module scalvo_model_tb;
   string parameters, gains, compression;
   integer out, errors = 0;
 
-  scalvo_model #(.STEP_NS(STEP_NS)) dut (
+  scalvo_model #(.STEP_NS(MODEL_STEP_NS), .OFFSET_V(OFFSET_V)) dut (
     .gain_word(gain_word), .pd(pd), .temp_c(temp_c), .vdd_v(vdd_v),
     .vin(vin), .vout(vout), .gain_db(gain_db)
   );
 
   function automatic bit finite(real value);
     return value == value && value < 1.0e300 && value > -1.0e300;
+  endfunction
+
+  // $realtime is read alone first, because within an expression verilator truncates it to whole time units
+  function automatic real seconds();
+    real now = $realtime;
+    return now * 1.0e-9;
   endfunction
 
   task automatic fail(input string message);
@@ -34,13 +43,13 @@ module scalvo_model_tb;
     real c, s, t;
     int samples = int'(MEASURE_CYCLES / TONE_HZ / (STEP_NS * 1.0e-9));
     for (int k = 0; k < int'(SETTLE_CYCLES / TONE_HZ / (STEP_NS * 1.0e-9)); k++) begin
-      vin = amplitude * $sin(2.0 * PI * TONE_HZ * $realtime * 1.0e-9);
+      vin = amplitude * $sin(2.0 * PI * TONE_HZ * seconds());
       #(STEP_NS);
     end
     c = 0.0;
     s = 0.0;
     for (int k = 0; k < samples; k++) begin
-      t = $realtime * 1.0e-9;
+      t = seconds();
       vin = amplitude * $sin(2.0 * PI * TONE_HZ * t);
       #(STEP_NS);
       if (!finite(vout)) fail($sformatf("vout not finite at %0g V", amplitude));
@@ -51,8 +60,25 @@ module scalvo_model_tb;
     vin = 0.0;
   endtask
 
+  // mean of vout with no input
+  task automatic quiet_output(output real mean);
+    int samples = int'(MEASURE_CYCLES / TONE_HZ / (STEP_NS * 1.0e-9));
+    vin = 0.0;
+    #(SETTLE_CYCLES / TONE_HZ * 1.0e9);
+    mean = 0.0;
+    for (int k = 0; k < samples; k++) begin
+      #(STEP_NS);
+      mean += vout;
+    end
+    mean = mean / samples;
+  endtask
+
   initial begin
-    real reference, point_gain, linear, amplitude, fundamental, last_out, last_db, compression_db;
+    real output_offset, reference, point_gain, linear, amplitude, fundamental, last_out, last_db, compression_db;
+
+    // every later delay is a whole number of model steps, so the testbench never wakes at the same time
+    // as the model, and simulators that order those events differently give the same tones
+    #(MODEL_STEP_NS / 2.0);
 
     if (!$value$plusargs("parameters=%s", parameters)) $fatal(1, "model testbench: no +parameters=FILE");
     if (!$value$plusargs("gains=%s", gains)) $fatal(1, "model testbench: no +gains=FILE");
@@ -64,7 +90,7 @@ module scalvo_model_tb;
     out = $fopen(gains, "w");
     if (out == 0) $fatal(1, "model testbench: cannot write %0s", gains);
     for (int word = 0; word < 64; word++) begin
-      gain_word = word;
+      gain_word = word[5:0];
       #1;
       if ($isunknown(gain_word) || !finite(gain_db)) fail($sformatf("word %0d: gain not finite", word));
       reference = dut.gain_at_db(TONE_HZ);
@@ -73,13 +99,18 @@ module scalvo_model_tb;
         point_gain = dut.point_gain_db(0, gain_word);
         if (point_gain != gain_db) fail($sformatf("word %0d: %g at the corner, %g at its point", word, gain_db, point_gain));
       end
-      $fdisplay(out, "%0d %.6f", word, gain_db);
+      $fdisplay(out, "%0d %.9f", word, gain_db);
     end
     $fclose(out);
 
-    // large-signal output at the top word
+    // output offset at the top word, before any tone
     gain_word = 63;
-    #1;
+    quiet_output(output_offset);
+    if (!finite(output_offset) || output_offset - OFFSET_V > 1.0e-9 || OFFSET_V - output_offset > 1.0e-9)
+      fail($sformatf("output offset %g V against %g V", output_offset, OFFSET_V));
+    $display("model_offset_mv = %.4f", 1000.0 * output_offset);
+
+    // large-signal output at the top word
     tone(1.0e-3, fundamental);
     if (fundamental <= 0.0) fail("no output tone at word 63");
 
