@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import LINEARITY_CODES, MeasureError, linearity  # noqa: E402
+from measure import LINEARITY_CODES, TONE_HZ, MeasureError, fundamental, linearity, one_db_point, read_real  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TEMPERATURES = (-40.0, 27.0, 125.0)
@@ -13,6 +13,11 @@ BITS = 6
 SWEEP_STEPS = 4
 COMPRESSION_EMF = (0.0, 0.01, 0.02, 0.04, 0.06, 0.08, 0.1, 0.12)
 CORE_ORDER = 3
+REFERENCE_EMF = 0.004
+BRACKET = (0.92, 1.06, 1.2)
+REFINE = (0.95, 1.05)
+TRANSIENT_NS = 300
+WINDOW_PERIODS = 2
 
 
 # the characterised points: the corner itself first, then the other two temperatures and supplies
@@ -124,7 +129,7 @@ def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
         return "\n".join(lines + [".endc", ".end", ""])
     lines += [
         "",
-        "* pole, offset and core limit at the top of the sweep",
+        "* pole and core limit at the top of the sweep",
         "ac dec 20 1e7 3e9",
         "let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))",
         "meas ac flat find gain at=1e7",
@@ -138,8 +143,7 @@ def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
             f"alter vsrc_n dc={-emf / 2}",
             "op",
             "let core = v(xdut.core_outp) - v(xdut.core_outn)",
-            "let out = v(outp) - v(outn)",
-            f'echo "model dc {emf} $&core $&out"',
+            f'echo "model dc {emf} $&core"',
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
@@ -170,7 +174,7 @@ def parse_characterisation(text, with_corner_figures, temp, vdd):
             sweep.append(values[1:])
         elif kind == "pole" and len(values) == 1:
             pole = values[0]
-        elif kind == "dc" and len(values) == 3:
+        elif kind == "dc" and len(values) == 2:
             dc.append(values)
         elif kind == "supply" and len(values) == 1:
             supply = values[0]
@@ -282,7 +286,6 @@ def point_parameters(data, temp, vdd, with_corner_figures):
             raise MeasureError("dc transfer has no zero point")
         core_limit = tanh_limit(emf, [row[1] for row in dc])
         parameters["pole_hz"] = data["pole"]
-        parameters["offset_v"] = dc[emf.index(0.0)][2]
         parameters["limit_v"] = core_limit * 10 ** (parameters["buffer_db"] / 20)
     return parameters
 
@@ -348,6 +351,107 @@ def parse_model_gains(text):
     if sorted(gains) != list(range(64)):
         raise MeasureError(f"model gains for {len(gains)} codes, expected 64")
     return gains
+
+
+# transistor compression at code 63, a few amplitudes around the model's 1 db point
+
+def compression_deck(header, netlist, amplitudes, first):
+    """The compression bench's drive and load, with its files numbered from first."""
+    lines = [
+        "scalvo 1 db compression at code 63, for the model",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT}/spice/scalvo.spice",
+        f".include {ROOT}/benches/fixture.spice",
+        f".include {ROOT}/benches/code.spice",
+        "Vdd vdd 0 {vdd}",
+        "",
+        f".param amp={amplitudes[0]:.6g}",
+        "Vcm cm 0 0.9",
+        "Vsrc_p src_p cm dc 0 sin(0 {amp/2} 10e6)",
+        "Vsrc_n src_n cm dc 0 sin(0 {-amp/2} 10e6)",
+        "Rsrc_p src_p inp 500",
+        "Rsrc_n src_n inn 500",
+        "",
+        ".control",
+        "set num_threads=1",
+        "save src_p src_n outp outn",
+    ]
+    for index, amplitude in enumerate(amplitudes, first):
+        lines += [
+            f"alterparam amp={amplitude:.6g}",
+            "reset",
+            f"tran 0.25n {TRANSIENT_NS}n 0 0.25n",
+            "linearize src_p src_n outp outn",
+            "let emf = v(src_p) - v(src_n)",
+            "let out = v(outp) - v(outn)",
+            f"wrdata transistor_compression_{index} emf out",
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def tone_amplitudes(path):
+    """Source and output fundamentals over the last whole periods of one transient."""
+    time, emf, out = read_real(path, 2)
+    stop = TRANSIENT_NS * 1e-9
+    start = stop - WINDOW_PERIODS / TONE_HZ
+    return fundamental(time, emf, TONE_HZ, start, stop), fundamental(time, out, TONE_HZ, start, stop)
+
+
+def next_amplitudes(inputs, outputs):
+    """None when two driven amplitudes above the reference straddle the 1 dB point, else where to look.
+
+    The drop is taken to grow with the square of the drive, which holds well below a tanh limit."""
+    pairs = sorted(zip(inputs, outputs))
+    if len(pairs) < 3:
+        raise MeasureError("compression needs a reference and two or more amplitudes")
+    reference = pairs[0][1] / pairs[0][0]
+    drops = [20 * math.log10(reference / (b / a)) for a, b in pairs]
+    crossing = next((k for k in range(1, len(pairs)) if drops[k] >= 1), None)
+    if crossing is not None and crossing >= 2:
+        return None
+    if crossing is None:
+        amplitude, drop = pairs[-1][0], drops[-1]
+    else:
+        amplitude, drop = pairs[1][0], drops[1]
+    if drop <= 0:
+        raise MeasureError(f"no compression at {amplitude:.3g} V, the drop is {drop:.3g} dB")
+    centre = amplitude * min(2.0, max(0.5, math.sqrt(1 / drop)))
+    return [centre * factor for factor in REFINE]
+
+
+def transistor_compression(folder, header, netlist, model_p1db_mvpp, model_gain63_db):
+    """Output 1 dB compression in mVpp, with the number of amplitudes it took."""
+    estimate = model_p1db_mvpp / 2000 / 10 ** (model_gain63_db / 20) * 10 ** (1 / 20)
+    amplitudes = [REFERENCE_EMF] + [estimate * factor for factor in BRACKET]
+    if estimate * BRACKET[0] <= 2 * REFERENCE_EMF:
+        raise MeasureError(f"the model puts the 1 dB point at {estimate:.3g} V, too close to the reference")
+    inputs, outputs = [], []
+    for attempt in range(2):
+        first = len(inputs)
+        for index in range(first, first + len(amplitudes)):
+            stale = os.path.join(folder, f"transistor_compression_{index}")
+            if os.path.exists(stale):
+                os.remove(stale)
+        spice(folder, f"compression_{attempt}", compression_deck(header, netlist, amplitudes, first))
+        for index in range(first, first + len(amplitudes)):
+            source, out = tone_amplitudes(os.path.join(folder, f"transistor_compression_{index}"))
+            inputs.append(source)
+            outputs.append(out)
+        amplitudes = next_amplitudes(inputs, outputs)
+        if amplitudes is None:
+            return 2000 * one_db_point(inputs, outputs), len(inputs)
+    raise MeasureError(f"no two amplitudes straddle the 1 dB point after {len(inputs)} transients")
+
+
+def compression_figures(model_p1db_mvpp, transistor_p1db_mvpp, steps):
+    return {
+        "model_p1db_mvpp": model_p1db_mvpp,
+        "transistor_p1db_mvpp": transistor_p1db_mvpp,
+        "p1db_difference_mvpp": model_p1db_mvpp - transistor_p1db_mvpp,
+        "transistor_compression_steps": steps,
+    }
 
 
 # figures
@@ -453,8 +557,11 @@ def main():
             handle.write(parameter_text(corner, all_parameters))
 
         gains, p1db = model_gains(folder, compile_model(folder), parameters, compression=True)
+        if p1db is None:
+            raise MeasureError("the model testbench printed no compression, see model.log")
         chain = parse_chain(spice(folder, "chain", chain_deck(header, netlist)))
         figures = compare(gains, chain)
+        transistor_p1db, steps = transistor_compression(folder, header, netlist, p1db, gains[63])
     except (MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -472,7 +579,7 @@ def main():
         "output_buffer_db": corner_point["buffer_db"],
         "pole_mhz": corner_point["pole_hz"] / 1e6,
         "limit_mv": corner_point["limit_v"] * 1e3,
-        "model_p1db_mvpp": p1db,
+        **compression_figures(p1db, transistor_p1db, steps),
     })
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

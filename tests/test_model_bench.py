@@ -10,6 +10,44 @@ sys.path.insert(0, os.path.join(ROOT, "benches"))
 import model  # noqa: E402
 from measure import LINEARITY_CODES, MeasureError  # noqa: E402
 
+GAIN = 10.0
+KNEE = 0.05
+
+
+def compressor(amplitude):
+    return GAIN * amplitude / math.sqrt(1 + (amplitude / KNEE) ** 2)
+
+
+# its output where the gain is 1 db under the gain at the reference drive, in mvpp
+P1DB_INPUT = KNEE * math.sqrt(10 ** 0.1 * (1 + (model.REFERENCE_EMF / KNEE) ** 2) - 1)
+P1DB_MVPP = 2000 * compressor(P1DB_INPUT)
+
+
+def write_tone(path, source, output, stop_ns=model.TRANSIENT_NS, offset=0.0, third=0.0):
+    """A wrdata file of emf and out, each a 10 MHz tone, the output with a dc offset and a third harmonic."""
+    with open(path, "w") as handle:
+        for k in range(int(stop_ns * 4) + 1):
+            t = k * 0.25e-9
+            phase = 2 * math.pi * 10e6 * t
+            out = offset + output * math.sin(phase) + third * math.sin(3 * phase)
+            handle.write(f"{t:.6e} {source * math.sin(phase):.9e} {t:.6e} {out:.9e}\n")
+
+
+def fake_spice(law):
+    """Stands in for ngspice: writes the files that a compression deck names, through law."""
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        amplitude = None
+        for line in deck.splitlines():
+            if line.startswith("alterparam amp="):
+                amplitude = float(line.split("=")[1])
+            if line.startswith("wrdata transistor_compression_"):
+                write_tone(os.path.join(folder, line.split()[1]), amplitude, law(amplitude))
+        return ""
+    return run, decks
+
 
 def characterisation_text(exponent, core, with_corner_figures=True, lsb=0.5e-6, tail0=3.5e-6):
     """A deck's printout from a known converter and core law."""
@@ -27,7 +65,7 @@ def characterisation_text(exponent, core, with_corner_figures=True, lsb=0.5e-6, 
     if with_corner_figures:
         lines.append("model pole 2.1e8")
         for emf in model.COMPRESSION_EMF:
-            lines.append(f"model dc {emf} {0.7 * math.tanh(16 * emf / 0.7)} 1e-4")
+            lines.append(f"model dc {emf} {0.7 * math.tanh(16 * emf / 0.7)}")
     return "\n".join(lines)
 
 
@@ -96,7 +134,7 @@ class Fits(unittest.TestCase):
         self.assertAlmostEqual(parameters["buffer_db"], -1.6)
         self.assertAlmostEqual(parameters["limit_v"], 0.7 * 10 ** (-1.6 / 20), delta=0.007)
         self.assertEqual(parameters["pole_hz"], 2.1e8)
-        self.assertEqual(parameters["offset_v"], 1e-4)
+        self.assertNotIn("offset_v", parameters)
 
     def test_off_corner_point_has_no_pole(self):
         data = model.parse_characterisation(characterisation_text((0.04, 0.0), (0, 5, 0, 0), False), False, 27.0, 1.8)
@@ -131,6 +169,11 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.parse_characterisation(text.replace("TEMP = 27.000000", "TEMP = 26.000000", 1)
                                          + "\nDoing analysis at TEMP = 27.000000", True, 27.0, 1.8)
+
+    def test_old_dc_line_fails(self):
+        text = characterisation_text((0.04, 0.0), (0, 5, 0, 0)).replace("model dc 0.02 ", "model dc 0.02 1e-4 ")
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text, True, 27.0, 1.8)
 
     def test_chain_needs_every_code(self):
         text = "\n".join(f"model chain {code} {9 + 0.2 * code}" for code in LINEARITY_CODES if code != 48)
@@ -172,6 +215,91 @@ class ModelRun(unittest.TestCase):
             self.assertEqual(len(gains), 64)
             with self.assertRaises(MeasureError):
                 model.model_gains(folder, build, os.path.join(ROOT, "tests", "cases", "model_garbled.params"))
+
+
+class TransistorCompression(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.saved = model.spice
+
+    def tearDown(self):
+        model.spice = self.saved
+        self.folder.cleanup()
+
+    def test_deck_numbers_its_files_from_first(self):
+        deck = model.compression_deck("h.spice", "n.spice", [0.004, 0.02, 0.03], 4)
+        lines = deck.splitlines()
+        self.assertEqual([line for line in lines if line.startswith("alterparam")],
+                         ["alterparam amp=0.004", "alterparam amp=0.02", "alterparam amp=0.03"])
+        self.assertEqual([line.split()[1] for line in lines if line.startswith("wrdata")],
+                         ["transistor_compression_4", "transistor_compression_5", "transistor_compression_6"])
+        self.assertIn("Vsrc_p src_p cm dc 0 sin(0 {amp/2} 10e6)", lines)
+        self.assertIn("Vsrc_n src_n cm dc 0 sin(0 {-amp/2} 10e6)", lines)
+        self.assertIn(f"tran 0.25n {model.TRANSIENT_NS}n 0 0.25n", lines)
+        self.assertLess(lines.index(".include h.spice"), lines.index(".include n.spice"))
+
+    def test_tone_amplitudes(self):
+        path = os.path.join(self.folder.name, "tone")
+        write_tone(path, 0.02, 0.25, offset=0.03, third=0.01)
+        source, out = model.tone_amplitudes(path)
+        self.assertAlmostEqual(source, 0.02, delta=0.02 * 1e-4)
+        self.assertAlmostEqual(out, 0.25, delta=0.25 * 1e-4)
+
+    def test_short_missing_or_garbled_tone_fails(self):
+        path = os.path.join(self.folder.name, "tone")
+        write_tone(path, 0.02, 0.25, stop_ns=model.TRANSIENT_NS - 50)
+        with self.assertRaises(MeasureError):
+            model.tone_amplitudes(path)
+        with self.assertRaises(MeasureError):
+            model.tone_amplitudes(os.path.join(self.folder.name, "no_such_tone"))
+        write_tone(path, 0.02, 0.25)
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+        lines[600] = lines[600].replace("e", "x", 1)
+        with open(path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        with self.assertRaises(MeasureError):
+            model.tone_amplitudes(path)
+
+    def test_next_amplitudes(self):
+        inputs = [0.004, 0.02, 0.03, 0.04]
+        drops = {"straddled": [0.0, 0.4, 0.9, 1.6], "below": [0.0, 0.1, 0.25, 0.64], "above": [0.0, 1.44, 3.0, 5.0]}
+        for order in (1, -1):
+            with self.subTest(order=order):
+                def look(name):
+                    outputs = [GAIN * a * 10 ** (-d / 20) for a, d in zip(inputs, drops[name])]
+                    return model.next_amplitudes(inputs[::order], outputs[::order])
+                self.assertIsNone(look("straddled"))
+                for found, expected in zip(look("below"), [0.05 * f for f in model.REFINE]):
+                    self.assertAlmostEqual(found, expected, places=9)
+                for found, expected in zip(look("above"), [0.02 / 1.2 * f for f in model.REFINE]):
+                    self.assertAlmostEqual(found, expected, places=9)
+
+    def test_next_amplitudes_without_compression_fails(self):
+        with self.assertRaises(MeasureError):
+            model.next_amplitudes([0.004, 0.02, 0.03], [0.04, 0.2, 0.31])
+        with self.assertRaises(MeasureError):
+            model.next_amplitudes([0.004, 0.02], [0.04, 0.1])
+
+    def test_known_compression(self):
+        for error, steps in ((1.0, 4), (0.7, 6), (1.4, 6)):
+            with self.subTest(error=error):
+                model.spice, decks = fake_spice(compressor)
+                p1db, found_steps = model.transistor_compression(self.folder.name, "h", "n", error * P1DB_MVPP, 20.0)
+                self.assertAlmostEqual(p1db / P1DB_MVPP, 1, delta=0.005)
+                self.assertEqual(found_steps, steps)
+                self.assertEqual(len(decks), 1 if steps == 4 else 2)
+
+    def test_far_estimate_fails(self):
+        model.spice, _ = fake_spice(compressor)
+        with self.assertRaises(MeasureError):
+            model.transistor_compression(self.folder.name, "h", "n", 0.2 * P1DB_MVPP, 20.0)
+
+    def test_difference_in_both_orders(self):
+        for model_p1db, transistor_p1db in ((758.0, 788.0), (788.0, 758.0)):
+            figures = model.compression_figures(model_p1db, transistor_p1db, 4)
+            self.assertEqual(figures["p1db_difference_mvpp"], model_p1db - transistor_p1db)
+            self.assertEqual(figures["transistor_p1db_mvpp"], transistor_p1db)
 
 
 class Compare(unittest.TestCase):
