@@ -96,7 +96,8 @@ Model
 -----
 
 ``model/scalvo_model.sv`` gives the gain in dB against the gain word, temperature and supply,
-with a single pole, an output offset and a tanh compression. Its parameters come from block
+with a single pole, an output offset and a tanh compression. It runs in Icarus Verilog 13 and
+Verilator 5. Its parameters come from block
 simulations that the ``model`` bench makes at the corner it runs: the DAC bit currents, the
 converter's tail current against the DAC current, the core's gain against its tail current, and
 the gains of the input stage and the buffer, at the corner and at its two other temperatures and
@@ -111,9 +112,16 @@ at tt, while the slope stays within 0.2138 to 0.2311 dB per code. The worst 64-c
 0.309 dB (ss corners at -40 C and 1.62 V), and the smallest step 0.183 dB. These are model
 figures. The binding rows are the transistor rows above.
 
-The model's compression comes from the DC transfer of the input stage and core and reads 758 mVpp
-at tt, above the 629 to 901 mVpp of the transistor ``compression`` bench, because the 10 MHz drive
-and the followers compress earlier than that DC transfer shows.
+The output offset is the model parameter ``OFFSET_V``, set by the user within the bound of the
+table above, -15 to +15 mV, and 0 unless given. It is not a simulated draw, because the offset of a
+part is a mismatch statistic. A system simulation should be run at both ends of the range.
+
+The model's compression comes from a tanh fitted to the DC transfer of the input stage and core.
+The ``model`` bench prints it beside the transistors' 1 dB compression at the same corner (code 63,
+10 MHz, differential output). With the drawn cells extracted, the model reads 758.2 mVpp against
+788.3 mVpp on transistors at tt, and 604.6 against 638.1 mVpp at ss_cold, so it compresses about
+4 to 5 % lower than the part. These figures come from ``signoff sim signoff/scalvo.toml model
+--corner CORNER --samples 0`` at those two corners, not from the run that the tables name.
 
 Open rows
 ---------

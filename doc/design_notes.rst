@@ -436,11 +436,14 @@ at code 0 and a bench current of 0 to the full-scale DAC current pushed from dac
 dac_out, so that R_dac carries the swept current and the lift carries the whole DAC current, as in
 the chain. A 0 V probe in itail gives the tail current. The converter law is ln(itail) quadratic
 in the DAC current counted in LSBs, and the core law is its gain at 10 MHz cubic in ln(itail). The
-input stage and the buffer are each one figure in dB. Pole, output offset and the core's limit
-come from the top of the sweep. The corner and its two other temperatures and two other supplies
-are each characterised this way. The model blends the five gain curves by quadratic
-interpolation along each axis, so it is exact at the characterised points and has no term for
-temperature and supply acting together.
+input stage and the buffer are each one figure in dB. Pole and the core's limit come from the top
+of the sweep. The corner and its two other temperatures and two other supplies are each
+characterised this way. The model blends the five gain curves by quadratic interpolation along
+each axis, so it is exact at the characterised points and has no term for temperature and supply
+acting together. The output offset is not characterised. It is the module parameter ``OFFSET_V``,
+which the user sets within the datasheet's bound of 15 mV and which is 0 unless given, because the
+specification's offset is a mismatch statistic and the nominal figure (about 1e-14 V) says nothing
+about a part.
 
 At tt the exponent is 0.0401 per LSB, against I_LSB·R_dac/V_T = 0.511 uA · about 2.0 kohm /
 25.9 mV = 0.040 by hand. The quadratic term takes 1.3 % off the tail current at code 63. At the
@@ -462,13 +465,50 @@ and standard error are kept apart and only standard output is parsed.
 ``reset`` solves every operating point from nothing. The deck changes the code and the injected
 current with ``alter`` instead, so each operating point starts from the one before, and takes
 about 50 s at the corner and 25 s at each other point, with five sweep points. The whole bench
-takes 3.3 CPU-minutes a corner with its chain run, against the three planned.
+took 3.3 CPU-minutes a corner with its chain run, against the three planned, before the transistors'
+compression was added to it.
 
-**The model's compression is high.** The limit comes from a tanh fitted to the DC transfer from
-the source to the core outputs, scaled by the buffer. At tt the model's 1 dB compression is
-758 mVpp against 629 mVpp on transistors (``compression`` bench), so the 10 MHz drive and the
-followers compress earlier than the core's DC transfer shows. The model's compression is printed
-(``model_p1db_mvpp``) and judged by no row.
+**The model's compression was compared across corners.** The model's 758 mVpp at tt had been set
+against the 629 mVpp of the ``compression`` bench at ss_cold. The model bench now measures the
+transistors at its own corner with the compression bench's drive and load: a 4 mV reference and
+0.92, 1.06 and 1.2 times the input at which the model compresses by 1 dB, each 300 ns long with the
+last two periods measured, and two more amplitudes when those three do not straddle the 1 dB point.
+With the drawn cells extracted it reads 788.3 mVpp at tt, against 789.4 mVpp from the compression
+bench in the run that the datasheet's tables name, and 638.1 mVpp at ss_cold against 628.6 mVpp.
+The model is 30.1 mVpp low at tt and 33.5 mVpp low at ss_cold, so it is the model that compresses
+early. The first three amplitudes straddled the 1 dB point at both corners. The added deck took
+about 39 s at tt and 43 s at ss_cold on one thread, and the whole bench 172 and 198 CPU-seconds.
+The figures are printed (``model_p1db_mvpp``, ``transistor_p1db_mvpp``, ``p1db_difference_mvpp``)
+and judged by no row.
+
+**Verilator read no field of the parameter file.** Built with Verilator 5.046, the testbench stopped
+at once with "point 0 has 0 fields". Its ``$sscanf`` read the wide packed vector that ``$fgets``
+fills as an empty line, and on a ``string`` line it returned -1 when the trailing ``%s`` found
+nothing, where the reader counted on 3. The reader now splits each line into fields itself, takes
+the point with ``atoi`` and the value with ``atoreal`` after checking its characters, and stops on
+a garbled, unknown, repeated or missing line in both simulators.
+
+**Icarus matched no name in a case statement on strings.** Icarus 13 compared a ``string`` with
+the case labels as vectors of no width, printed an operand width error for each label and matched
+none, although ``==`` on the same strings works. The names are matched with an if chain.
+
+**Icarus dropped every r from the split fields.** Icarus reads ``"\r"`` and ``"\t"`` in a string
+literal as the letters r and t, so a blank test written with them split words at those letters. The
+blanks are compared as character codes.
+
+**The compression differed by 0.19 mVpp between the simulators.** Verilator truncates ``$realtime``
+to whole time units when it stands inside an expression, so the testbench's source changed only once
+a nanosecond and its tones read 0.025 % low. The testbench reads ``$realtime`` into a variable
+first. It also starts half a model step late, so that it never wakes together with the model, and
+the model writes ``vout`` nonblocking. Icarus and Verilator now print the same compression to
+0.01 mVpp and the same 64 gains to the nine decimals written.
+
+**A comment stopped Verilator.** A comment that begins with the word verilator is read as a
+directive, and an unknown one is an error. No comment of the model begins with it.
+
+**Icarus 12 does not compile the model.** The distribution's Icarus 12 parses neither ``continue``
+nor a ``string`` as the target of ``$fgets``. The model needs Icarus 13. The distribution's
+Verilator 5.032 builds the testbench and gives the same gains and compression as 5.046 at tt.
 
 **The bit-2 fault and the transistor rows.** With bit 2's cell at two units, the model's smallest
 step is -0.227 dB at tt and -0.234 dB at ss_cold, and its agreement with the chain stays at

@@ -103,12 +103,32 @@ against its tail current, and the fixed stages), and the bench `model` of
 corner it runs, writes them to `model.params` in its run folder, runs the model over all 64 words
 in Icarus and compares it with its own transistor run at the 16 linearity codes. The testbench
 `model/scalvo_model_tb.sv` checks every word for a finite gain and fails on an unreadable
-parameter file:
+parameter file. It builds in Icarus Verilog and in Verilator 5, and `make test` runs it in both on
+one parameter file and requires the same 64 gains within 1e-6 dB:
 
     iverilog -g2012 -o build/model.vvp model/scalvo_model.sv model/scalvo_model_tb.sv
     vvp -n build/model.vvp +parameters=FILE +gains=OUT +temp=27 +vdd=1.8 +compression=yes
 
-`+temp`, `+vdd` and `+compression` may be left out. The datasheet is `doc/datasheet.rst`.
+    verilator --binary --timing -j 2 --Mdir build/verilator --top-module scalvo_model_tb \
+        model/scalvo_model.sv model/scalvo_model_tb.sv
+    build/verilator/Vscalvo_model_tb +parameters=FILE +gains=OUT
+
+`+temp`, `+vdd` and `+compression` may be left out.
+
+The output offset is the module parameter `OFFSET_V`, in volts, which the user sets and which is 0
+unless given. Its range is the datasheet's bound on the differential output offset, -15 to +15 mV,
+and a value outside it stops the simulation. It is not a simulated draw: the specification's offset
+is a mismatch statistic, so a system simulation should try both ends of the range. The testbench
+passes it on (`-Pscalvo_model_tb.OFFSET_V=0.004` in Icarus, `-GOFFSET_V=0.004` in Verilator) and
+prints the mean output with no input as `model_offset_mv`.
+
+The model bench also prints the transistors' 1 dB compression at its own corner, measured as the
+`compression` bench measures it (code 63, 10 MHz, differential output) but at a reference and three
+amplitudes around the model's 1 dB point, with two more when those do not straddle it. It prints
+`model_p1db_mvpp`, `transistor_p1db_mvpp` and their difference `p1db_difference_mvpp`, which no row
+judges. With the drawn cells extracted (`signoff sim signoff/scalvo.toml model --corner CORNER
+--samples 0` on this version of the bench) the model reads 758.2 mVpp against 788.3 mVpp on
+transistors at tt, and 604.6 against 638.1 mVpp at ss_cold. The datasheet is `doc/datasheet.rst`.
 
 ## Commands
 
@@ -140,9 +160,10 @@ specification, with the two drawn cells simulated from their extraction, and
 `signoff/scalvo_core.toml` holds the drawn cells' own checks and stability rows. Rows that are
 not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
-It also needs ngspice (version 45 was used), Icarus Verilog (version 13) for the model, Magic,
-Netgen and KLayout for the sign-off's layout checks, the SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 and GNU make, and a Python with
-the klayout module (`$PYTHON_EXE`) for the layout scripts.
+It also needs ngspice (version 45 was used), Icarus Verilog (version 13) and Verilator 5 (version
+5.046 was used) for the model, Magic, Netgen and KLayout for the sign-off's layout checks, the
+SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 and GNU make, and a Python with the klayout
+module (`$PYTHON_EXE`) for the layout scripts.
 
 ## Contents
 
