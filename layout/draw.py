@@ -193,6 +193,16 @@ def tap_ring(cell, box, width, kind):
     return sides
 
 
+def stripe(cell, x0, x1, y, kind):
+    """a tap strip across a ring, so no diffusion lies farther than latch-up allows from a tap"""
+    implant = "psdm" if kind == "p" else "nsdm"
+    rect(cell, "tap", x0, y, x1, y + 0.5)
+    rect(cell, implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.625)
+    rect(cell, "li", x0, y, x1, y + 0.5)
+    # contacts stop short of the ring's own
+    cuts(cell, "licon", db.DBox(x0 + 1.0, y, x1 - 1.0, y + 0.5), 0.17, 0.17, 0.12, 0.12)
+
+
 def res_high_po_row(cell, x, y, w, l, count, space):
     """res_high_po units side by side, bodies from y to y + l; their marker is exactly the body,
     since magic reports the marker's length. Returns (bottom pad, top pad) in met1 for each unit."""

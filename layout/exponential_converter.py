@@ -19,7 +19,8 @@ PNP_PITCH = 6.44
 
 SPINES = ["vdd", "vss", "vgc", "vgc_drive", "ota_mirror", "ota_tail", "i_converter",
           "out_emitter", "ref_emitter", "dac_out", "dac_dump"]
-PORTS = ["vdd", "vss", "pd_b", "vgp", "i_converter", "dac_out", "dac_dump", "itail", "vgc_drive", "vgc"]
+PORTS = ["vdd", "vss", "pd_b", "vgp", "i_converter", "dac_out", "dac_dump", "itail", "vgc_drive", "vgc", "wake",
+         "wake_b"]
 
 
 class Wiring:
@@ -191,8 +192,12 @@ def main():
     pair = pair_pattern(("ota_tail", "out_emitter", "ota_mirror"), ("ota_tail", "ref_emitter", "vgc_drive"), "ABBAABBA")
     dummy = ("vss", "vss", "vss")
     pair_box, y = transistor_row(cell, wiring, x + 2.0, y + 0.5, [dummy] + pair + [dummy], 10.0, 4.0, "nmos")
-    n_ring = db.DBox(x, n_ring_bottom, max(mirror_box.right, pair_box.right) + 2.5, y + 1.0)
+    n_stripe = y + 0.2
+    tie = [("ref_emitter", "wake", "out_emitter")]
+    tie_box, y = transistor_row(cell, wiring, x + 2.0, y + 1.0, tie, 4.0, 0.5, "nmos")
+    n_ring = db.DBox(x, n_ring_bottom, max(mirror_box.right, pair_box.right, tie_box.right) + 2.5, y + 1.0)
     draw.tap_ring(cell, n_ring, 0.5, "p")
+    draw.stripe(cell, n_ring.left, n_ring.right, n_stripe, "p")
     ring_stub(cell, wiring, n_ring, "vss")
 
     # pmos block in one nwell with its tap ring
@@ -210,8 +215,13 @@ def main():
     copies_box, y = transistor_row(cell, wiring, x + 2.0, y + 0.5, [rail] + copies + [rail], 4.0, 1.0, "pmos")
     load = pair_pattern(("vdd", "ota_mirror", "ota_mirror"), ("vdd", "ota_mirror", "vgc_drive"), "ABBAABBA")
     load_box, y = transistor_row(cell, wiring, x + 2.0, y + 0.5, [rail] + load + [rail], 8.0, 4.0, "pmos")
-    p_ring = db.DBox(x, p_ring_bottom, max(load_box.right, copies_box.right, clamp_box.right) + 2.5, y + 1.0)
+    p_stripe = y + 0.2
+    mirror_tie = [("ota_mirror", "wake_b", "vgc_drive")]
+    mirror_tie_box, y = transistor_row(cell, wiring, x + 2.0, y + 1.0, mirror_tie, 2.0, 0.15, "pmos", lvt=False)
+    p_ring = db.DBox(x, p_ring_bottom, max(load_box.right, copies_box.right, clamp_box.right, mirror_tie_box.right) + 2.5,
+                     y + 1.0)
     draw.tap_ring(cell, p_ring, 0.5, "n")
+    draw.stripe(cell, p_ring.left, p_ring.right, p_stripe, "n")
     draw.rect(cell, "nwell", p_ring.left - 0.3, p_ring.bottom - 0.3, p_ring.right + 0.3, p_ring.top + 0.3)
     ring_stub(cell, wiring, p_ring, "vdd")
 

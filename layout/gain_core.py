@@ -370,16 +370,6 @@ def trim_row():
     return "W" + left + "lkdl" + right + "W"
 
 
-def stripe(cell, x0, x1, y, kind):
-    """a tap strip across a ring, so no diffusion lies farther than latch-up allows from a tap"""
-    implant = "psdm" if kind == "p" else "nsdm"
-    draw.rect(cell, "tap", x0, y, x1, y + 0.5)
-    draw.rect(cell, implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + 0.625)
-    draw.rect(cell, "li", x0, y, x1, y + 0.5)
-    # contacts stop short of the ring's own
-    draw.cuts(cell, "licon", db.DBox(x0 + 1.0, y, x1 - 1.0, y + 0.5), 0.17, 0.17, 0.12, 0.12)
-
-
 def ring(cell, wiring, box, kind, net):
     draw.tap_ring(cell, box, 0.5, kind)
     y = box.bottom + 0.25
@@ -442,7 +432,7 @@ def main():
     tail_order = ["vss", "tail", "cancel_source", "itail", "ip_core", "i_core"]
     for g in tail_groups:
         y = band(cell, wiring, y, [g], below=tail_order)
-        stripe(cell, left, right, y + 0.2, "p")
+        draw.stripe(cell, left, right, y + 0.2, "p")
         y += 1.0
     y = band(cell, wiring, y, middle, below=["vss", "cancel_source", "tail"],
              above=["inp", "vss", "inn", "cancel_tap_p", "cancel_tap_n"], straps=["outp", "outn"])
@@ -460,7 +450,7 @@ def main():
     y = p_bottom + 1.2
     # outn takes the near strap here and outp the near one under the pair, which evens the two sides
     y = band(cell, wiring, y, [diodes, trims] + clamps, straps=["outn", "outp"])
-    stripe(cell, left, right, y + 0.2, "n")
+    draw.stripe(cell, left, right, y + 0.2, "n")
     y = facing(cell, wiring, y + 1.0, bleeds[0], bleeds[1], ["outp", "outn"])
     p_ring = db.DBox(left, p_bottom, right, y + 0.8)
     ring(cell, wiring, p_ring, "n", "vdd")

@@ -1,4 +1,4 @@
-.subckt exponential_converter vdd vss pd_b vgp i_converter dac_out dac_dump itail vgc_drive vgc
+.subckt exponential_converter vdd vss pd_b vgp i_converter dac_out dac_dump itail vgc_drive vgc wake wake_b
 
 * reference and output pnp
 XQref0 vss dac_out ref_emitter sky130_fd_pr__pnp_05v5_W3p40L3p40 $ 0.25 ua a unit at every code
@@ -91,6 +91,11 @@ XMitail8 itail vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1
 XMitail9 itail vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMitail10 itail vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMitail11 itail vgc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* emitter tie
+* both emitters charge as one node in the wake window, so the ota sees no error to wind up on
+XMtie ref_emitter wake out_emitter vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtie_mirror ota_mirror wake_b vgc_drive vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the pair turns on with its mirror at vgc, so it cannot drag vgc
 
 * pd clamp
 XMclamp vgc pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vgc to vdd in power-down

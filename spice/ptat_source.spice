@@ -1,4 +1,4 @@
-.subckt ptat_source vdd vss pd pd_b i_ptat vgp_drive vgp ip_input ip_core
+.subckt ptat_source vdd vss pd pd_b i_ptat vgp_drive vgp ip_input ip_core wake wake_b
 
 * bipolar core
 XQ1 vss vss ptat_e1 sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit, the converter's cell
@@ -125,14 +125,36 @@ XMload_diode ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20
 XMload vgp_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode
 
 * start-up
-* sense rises once the core conducts, because one unit outruns a sink of about 0.16 ua from i_ptat
+* sense rises once the core conducts, because one unit outruns a sink of about 0.3 ua from i_ptat
 XMsense_up sense vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
-XMsense_down sense i_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=8 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:64 of the diode
+XMsense_down sense i_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:32 of the diode, so the kick lets go near the cold branch current
 XMkick_supply kick_supply pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the inverter in power-down
 XMkick_p kick sense kick_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
 XMkick_n kick sense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum logic
 XMkick_down kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ no start-up in power-down
-XMstart vgp kick vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vgp low while the core is dead
+XMstart vgp kick vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pulls vgp low while the core is dead, l=2 to overshoot less
+
+* wake window
+* the ota inputs charge as one node and its mirror sits at vgp, so the pair cannot drag vgp as it turns on
+XMtie_inputs ptat_e1 wake ptat_r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMtie_mirror ota_mirror wake_b vgp_drive vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* vgp preset
+* a constant 5 ua into eleven units holds vgp near its cold level and under it at every other temperature
+XMpreset_sink vgp_replica i_ptat preset_switch vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of the i_ptat diode
+XMpreset_switch preset_switch wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica0 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ptat unit
+XMreplica1 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica2 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica3 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica4 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica5 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica6 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica7 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica8 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica9 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMreplica10 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpreset_pass vgp_replica wake_b vgp_drive vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * pd clamp
 XMclamp vgp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vgp to vdd in power-down
