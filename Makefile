@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
 
-.PHONY: test unit signoff chain sweeps device-table core-gain core-currents crossings model-records datasheet-figures layout layout-png clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents drift-sensitivity crossings model-records datasheet-figures layout layout-png clean
 
 test: unit signoff
 
@@ -29,6 +29,8 @@ device-table: sweeps/device_table.txt
 core-gain: sweeps/core_gain.txt
 
 core-currents: sweeps/core_currents.txt
+
+drift-sensitivity: sweeps/drift_sensitivity.txt
 
 crossings: sweeps/crossings.txt
 
@@ -59,6 +61,12 @@ sweeps/core_currents.txt: sweeps/core_currents.py $(HEADERS) spice/gain_core.spi
 	@for corner in $(CORNERS); do \
 	  python3 sweeps/core_currents.py $$corner build/sweeps/$$corner.spice spice/gain_core.spice build/sweeps/core_currents_$$corner >> $@.tmp || exit 1; \
 	done
+	@mv $@.tmp $@
+
+sweeps/drift_sensitivity.txt: sweeps/drift_sensitivity.py build/sweeps/ss_cold.spice build/sweeps/ff_cold.spice benches/temperature.sp $(wildcard spice/*.spice)
+	@echo "Made by make drift-sensitivity (python3 sweeps/drift_sensitivity.py --jobs 3) from the schematics spice/*.spice of commit $$(git log -1 --format=%h -- spice), each case a patched copy under build/sweeps/drift_sensitivity." > $@.tmp
+	@echo "" >> $@.tmp
+	python3 sweeps/drift_sensitivity.py --jobs 3 build/sweeps/drift_sensitivity ss_cold=build/sweeps/ss_cold.spice ff_cold=build/sweeps/ff_cold.spice >> $@.tmp || { rm -f $@.tmp; exit 1; }
 	@mv $@.tmp $@
 
 # each bench's runs go one corner after another, since runs of one bench share a folder
