@@ -283,6 +283,39 @@ the nominal change at +0.32 dB there and -0.25 dB at ff_cold. The nominal drift 
 at ss_cold but 0.36 dB at ff_cold, 0.64 dB with mismatch, in block decks). The row stays in
 ``signoff/pending``.
 
+**Drift sensitivities.** ``make drift-sensitivity`` (``sweeps/drift_sensitivity.txt``) runs the
+temperature bench's analysis at ss_cold and ff_cold on the schematics of every block, with one
+patched copy of the netlists per case. The table was made on the circuits of this branch, before
+the changes to ``ptat_source`` and ``exponential_converter`` made elsewhere, so it must be made
+again once those are merged. Its nominal drift is +0.319 dB at ss_cold and -0.252 dB at ff_cold,
+as in the sign-off run on the schematic.
+
+Mismatch comes from the exponent and not from the core. One sigma of I_S in Q1 (0.216 %) moves the
+drift by -0.037 dB at ss_cold, one sigma of V_TH in the PTAT loop's OTA load and pair by +0.028 and
++0.018 dB, and a forcing unit by +0.016 dB at ss_cold but +0.001 dB at ff_cold. The core pair,
+cancel pair, bleeds and trim move it by 0.0002 dB or less. Summed in quadrature over every device
+of each part, the table gives a sigma of about 0.085 dB at ss_cold and 0.060 dB at ff_cold. Attempt
+4's 0.66 dB at ss_cold implies about 0.11 dB, since the Q2 units, the beta of the PNPs and the
+resistors are not in the table.
+
+No sizing knob of the table centres the process spread. Every setting leaves ss_cold above ff_cold
+by 0.45 to 0.75 dB, about 3.5 to 4.7 % of the range, and each knob shifts both corners nearly
+alike. The core pair at half its width gives the smallest spread (0.454 dB), but it moves the mean
+to -0.59 dB and takes the range at ff_cold and 125 C to 11.35 dB. A pedestal of six PTAT fingers
+and no constant one gives the next (0.491 dB) at a mean of -0.467 dB, and the contact share of
+R_dac against R_ptat moves the mean by 0.4 to 0.8 dB with the span. In a private run with the
+ibias pin current scaled with the resistor corner (0.88 at ss_cold, 1.17 at ff_cold), the spread
+fell only from 0.571 to 0.503 dB, so the constant currents account for little of it.
+
+A fifth attempt was measured on the schematic from private copies of the cells: the six pedestal
+fingers all on ip_core, R_dac as one unit of w = 2 um, l = 12.4 um (smaller contact share, span as
+before), and R_ptat as 30 units of l = 1.087 um (larger contact share, same resistance). The
+nominal drift is +0.039 dB at tt, +0.205 dB at ss_cold and ss_hot, and -0.318 dB at ff_cold and
+ff_hot. With 30 seeds, mean plus 3 sigma is 0.413 dB at ss_cold and 0.599 dB at ff_cold, so the
+worst corner moves to ff_cold and the row is still missed. The gain drift at code 32 rises from
+0.79 to 1.40 dB at ss_cold, and the gain at code 63 falls from 22.83 to 22.03 dB at tt. The gain
+range at ff_hot falls from 13.20 to 12.76 dB. No cell was changed.
+
 **Wake-up overshoot.** After pd is released the code-0 tone rises far above its settled amplitude
 before it settles. The chain bench prints ``wakeup_us``, from the release (read from the pd drive)
 to the time after which the tone stays within 1 dB of its amplitude just before the code step,

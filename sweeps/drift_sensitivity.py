@@ -197,7 +197,7 @@ MISMATCH = [
     ("PTAT loop OTA pair", "XMin_r", "ptat_source", 2),
     ("PTAT loop OTA load", "XMload", "ptat_source", 2),
     ("PTAT source unit", "XMsource_e1_0", "ptat_source", 20),
-    ("PTAT loop Q1 (one unit)", "XQ1", "ptat_source", 9),
+    ("PTAT loop Q1", "XQ1", "ptat_source", 1),
     ("PTAT copy to the core, unit", "XMip_core_0", "ptat_source", 20),
     ("DAC top bit unit", "XMunit5_0", "gain_dac", 63),
     ("converter reference unit", "XMref0", "exponential_converter", 2),
@@ -461,8 +461,8 @@ def main(argv=None):
            f"The PNP case sets one W3p40L3p40 unit's saturation current mismatch term to one sigma, "
            f"{scale:g} x {constants['pnp_is']:g} = {100 * scale * constants['pnp_is']:.3f} %, in a copy of the kit's cell, "
            "which moves its XTI by the same fraction as the kit does. Its beta mismatch is not applied.",
-           "The last column, sqrt(n) times the change, estimates the group's share of the drift's sigma if every device "
-           "of the part has the same sensitivity.",
+           "The last column, sqrt(n) times the change, estimates the part's share of the drift's sigma, n being the devices "
+           "that play the same part with the same sensitivity (Q1 alone, since each Q2 unit carries an eighth of its effect).",
            ""]
     for corner in corners:
         nominal_values = nominal[corner]

@@ -124,7 +124,7 @@ every configuration in `signoff/`:
 
 `.ci/run` installs what is missing and runs `make test` with an empty home folder. The sizing
 sweeps are `make device-table` and `make core-gain`, the core's branch currents `make
-core-currents`, the runs at the crossings of process, supply, temperature and passives `make
+core-currents`, the range drift's sensitivities at ss_cold and ff_cold `make drift-sensitivity`, the runs at the crossings of process, supply, temperature and passives `make
 crossings`, and the model over temperature and supply at each corner's parameters `make
 model-records`. Their tables are committed in `sweeps/`. `make plots` draws the datasheet's
 curves from a transistor run at tt (it installs matplotlib in a virtual environment under
@@ -152,6 +152,6 @@ the klayout module (`$PYTHON_EXE`) for the layout scripts.
 | `benches/` | ngspice benches of the sign-off rows, their fixture, the probed copy of the top cell for the loop benches, and `measure.py` for figures computed from the benches' data files |
 | `layout/` | the klayout.db scripts of the two drawn cells, their shared device primitives and the renderer |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | the device table, core gain, core currents and crossings runs and their committed results |
-| `tests/` | tests of `measure.py`, `core_currents.py` and the probed top cell, their cases, and the planted faults |
+| `sweeps/` | the device table, core gain, core currents, drift sensitivity and crossings runs and their committed results |
+| `tests/` | tests of `measure.py`, `core_currents.py`, `drift_sensitivity.py` and the probed top cell, their cases, and the planted faults |
 | `doc/` | the design review table, the design notes and the pictures of the drawn cells |
