@@ -8,9 +8,9 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 MODEL_ROWS = ("model_agreement", "model_deviation", "model_monotonic")
 PRINTED = (
-    ("chain", "post.log", "wakeup_us", "Wake-up, pd release to the code-0 tone within 1 dB", "us", "extraction"),
-    ("chain", "post.log", "wakeup_peak_db", "Peak tone during wake-up over its settled amplitude", "dB", "extraction"),
     ("model", "command.log", "model_p1db_mvpp", "1 dB compression, code 63", "mVpp", "model"),
+    ("model", "command.log", "transistor_p1db_mvpp", "1 dB compression, code 63, short transient in the model bench", "mVpp",
+     "extraction"),
     ("model", "command.log", "pole_mhz", "Pole that the model takes, code 63", "MHz", "block simulation"),
     ("model", "command.log", "exponent_per_code", "Converter exponent per DAC LSB", "1", "block simulation"),
 )
@@ -113,6 +113,31 @@ def table(header, lines):
     return out
 
 
+def row_line(name, row, values, pending):
+    """one line of the rows table; a pending row that the run did not measure is listed as such"""
+    unit = row.get("unit", "")
+    about = row.get("about", name)
+    if name not in values:
+        if f"scalvo:spec:{name}" not in pending:
+            raise FigureError(f"row {name} has no value in the run")
+        return [about, f"{limit_text(row)} {unit}".strip(), "", "", "", "", "not measured, pending"]
+    low, least, typical, high, greatest = summary(values[name])
+    band = typical is not None and len(typical) == 2
+    typ = "" if typical is None else " to ".join(number(v) for v in sorted(typical))
+    source = "model" if name in MODEL_ROWS else "extraction"
+    met = all(("min" not in row or min(v) >= row["min"]) and ("max" not in row or max(v) <= row["max"])
+              for v in values[name].values())
+    status = "met" if met else "not met, pending"
+    if row.get("stretch"):
+        status += " (stretch)"
+    if f"scalvo:spec:{name}" in pending and met:
+        raise FigureError(f"row {name} is met but still pending")
+    if band and "sigma" not in about:
+        about += ", mean -/+ 3 sigma of 30 seeds"
+    return [about, f"{limit_text(row)} {unit}".strip(), f"{number(low)} ({least})", typ,
+            f"{number(high)} ({greatest})", source, status]
+
+
 def main(argv):
     if len(argv) != 3:
         print("usage: datasheet_figures.py RUN_FOLDER RUN_NAME", file=sys.stderr)
@@ -122,27 +147,7 @@ def main(argv):
         rows = rows_from([os.path.join(ROOT, "signoff", "scalvo.limits.toml"), os.path.join(ROOT, "signoff", "scalvo.toml")])
         values = read_values(os.path.join(run, "spec", "values.csv"))
         pending = read_pending(os.path.join(ROOT, "signoff", "pending"))
-        spec_lines = []
-        for name, row in rows.items():
-            if name not in values:
-                raise FigureError(f"row {name} has no value in the run")
-            low, least, typical, high, greatest = summary(values[name])
-            unit = row.get("unit", "")
-            band = typical is not None and len(typical) == 2
-            typ = "" if typical is None else " to ".join(number(v) for v in sorted(typical))
-            source = "model" if name in MODEL_ROWS else "extraction"
-            met = all(("min" not in row or min(v) >= row["min"]) and ("max" not in row or max(v) <= row["max"])
-                      for v in values[name].values())
-            status = "met" if met else "not met, pending"
-            if row.get("stretch"):
-                status += " (stretch)"
-            if f"scalvo:spec:{name}" in pending and met:
-                raise FigureError(f"row {name} is met but still pending")
-            about = row.get("about", name)
-            if band and "sigma" not in about:
-                about += ", mean -/+ 3 sigma of 30 seeds"
-            spec_lines.append([about, f"{limit_text(row)} {unit}".strip(), f"{number(low)} ({least})", typ,
-                               f"{number(high)} ({greatest})", source, status])
+        spec_lines = [row_line(name, row, values, pending) for name, row in rows.items()]
         printed_lines = []
         for bench, log, name, about, unit, source in PRINTED:
             figures = printed(run, bench, log, name)

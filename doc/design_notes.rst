@@ -70,14 +70,14 @@ PTAT source, DAC and converter
 
 **PTAT copies at 8.8 uA instead of 10.6 uA.** One 20-finger pfet_01v8_lvt carries 17 % less than
 twenty separate units in the model. Every PTAT copy is made of separate unit instances
-(w = 2, l = 4).
+(w = 2, l = 16).
 
 **PTAT drop 4 to 5 % above V_T·ln 8.** A constant OTA tail against PTAT loads left 1.5 mV of
 systematic offset. The OTA tail is a PTAT copy and the loads are sized at the unit's density,
 which leaves 0.1 mV.
 
 **PTAT start-up at 10 us at the cold corners.** A 2 uA tail slew-limited vgp during the supply
-ramp. The tail is 4 uA.
+ramp. The tail was raised to 4 uA, and later to 8 uA with the longer OTA loads.
 
 **Converter OTA offset moving from 8 mV to 2 mV across the codes.** An OTA gain near 130 against a
 0.3 V swing on vgc. The pair and loads were lengthened (pair w = 80, l = 4, loads w = 64, l = 4).
@@ -276,6 +276,10 @@ corner, in a whole ``signoff run`` for attempts 1 and 3 and in ``signoff sim`` f
      - unit fingers throughout the core, bleeds at 48 units a side, pedestal at whole fingers
      - 0.32 dB
      - 0.66 dB
+   * - 5
+     - pedestal all PTAT (six fingers on ip_core), R_dac as one long unit, R_ptat as 30 short units
+     - +0.21 dB at ss_cold, -0.32 dB at ff_cold
+     - 0.41 dB at ss_cold, 0.60 dB at ff_cold
 
 Attempt 4 ran on the schematic. The whole run with the drawn core gave 0.65 dB at ss_cold, with
 the nominal change at +0.32 dB there and -0.25 dB at ff_cold. The nominal drift moves by about
@@ -408,11 +412,93 @@ Each attempt below ran on the schematic in a private copy of the chain bench at 
      - 1.72
      - faster slew, more windup
 
-Each one buys its drop in peak with a longer wake-up or a slower code step. Removing the windup
-needs more than one device in the converter, for example a wake-up path that charges out_emitter
-beside ref_emitter and lets go once the two meet. The converter was drawn without it, so the
-windup stays, and the chain bench prints the wake-up time and peak at every corner. Nothing in the
-product was changed for it.
+Each one buys its drop in peak with a longer wake-up or a slower code step, so none was kept.
+
+**Wake window.** The burst is now mended at its causes by a window that opens at the pd release.
+``bias`` holds a 0.65 pF MIM timer at 0 V in power-down. From the release a small copy of its
+10 uA line (about 0.6 uA) charges it, and ``wake`` stays high until the timer passes the
+threshold of a NOR gate that also takes pd, about 0.8 us at tt. While ``wake`` is high:
+
+- the converter's two emitters are tied by an NMOS, and its OTA mirror is tied to vgc, so both
+  emitters charge as one node, the OTA sees no error, and its pair cannot drag vgc as it turns on
+- ``bias`` holds vgc at its code-0 level from a replica of twenty forcing units fed by two
+  fingers of the core's PTAT diode (5 uA at 27 C, the code-0 density), which also slews vgc down
+  from vdd
+- the PTAT loop's OTA inputs (ptat_e1 and ptat_r) are tied and its mirror is tied to vgp, and vgp
+  is held by a replica of eleven PTAT units on a constant 5 uA from the i_ptat diode, near its
+  cold level
+- the PTAT kick lets go at a larger branch current (sense sink 1:32 of the diode) and its start
+  device is l = 2 um, so it takes vgp less far past its level.
+
+Every switch is in a gate line or between two nodes that the loop brings to one voltage, the
+replicas draw current only inside the window, and vgc and vgp stay clamped to vdd in power-down,
+so the supply current with pd high is 7.9 uA at ff and 125 C (was 7.7 uA). The window needs no
+current once it has closed, and with pd low from power-up the timer starts empty, so no window
+opens and the start-up is the kick's alone.
+
+The design failures met on the way:
+
+- A replica of four forcing units on two PTAT units (1 uA) could not slew vgc, whose 2.4 pF MIM
+  and the core's bleed gates took it 2 us from vdd to its level. The replica carries 5 uA into
+  twenty units at the same density.
+- With the emitters tied, the converter OTA's pair still sank its tail from vgc as the emitters
+  crossed its threshold, while the mirror diode stood near vdd. vgc fell 90 mV under its preset
+  at ss_cold. The mirror is tied to vgc in the window.
+- Two new rows in the converter's rings left diffusion more than 15 um from a tap (13 LU.2 and
+  13 LU.3 marks in Magic). A tap strip crosses each ring between the old rows and the new one, as
+  in the gain core, and the strip function moved to the shared drawing primitives.
+
+Three attempts were made on the rows ``wakeup_time`` (at most 2 us) and ``wakeup_peak`` (at most
+1 dB). Attempt 1 is the PTAT start-up change above (precharge units and a slower kick), on the
+schematic. Attempts 2 and 3 ran on the schematic in a private copy of the chain bench, and
+attempt 3 again with the drawn converter extracted (``signoff sim signoff/scalvo.toml chain
+--samples 0``), whose figures are given. Each cell gives wakeup_us, then wakeup_peak_db.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - before
+     - 1.78, 14.94
+     - 3.51, 18.94
+     - 2.51, 9.78
+     - 2.32, 17.67
+     - 1.79, 6.17
+   * - 1: PTAT precharge and slower kick, converter as drawn
+     - 2.32, 10.72
+     - 2.87, 16.19
+     - 4.34, 4.93
+     - 2.17, 14.64
+     - 3.62, 0.08
+   * - 2: converter window (emitter and mirror ties, vgc preset), PTAT cell as before
+     - 1.78, 6.96
+     - 3.51, 7.13
+     - 2.51, 2.96
+     - 2.32, 9.91
+     - 1.79, 4.99
+   * - 3: window in converter and PTAT loop, vgp preset, kick 1:32 (as built)
+     - 2.78, 0.13
+     - 2.31, 3.63
+     - 3.78, 0.04
+     - 1.69, 2.63
+     - 2.89, 0.15
+
+Variants of attempt 3 at tt, ss_cold and ss_hot on the schematic: a timer discharged by a PTAT
+sink (window longer when cold) gave 2.94, 0.96 / 2.38, 4.67 / 4.10, 0.09, and twice the vgp
+preset current gave 1.66, 2.03 / 2.29, 3.73 / 2.86, 0.14. Neither was kept.
+
+Attempt 3 removes the windup and most of the burst, but both rows are still missed. The constant
+current of the vgp preset does not follow the PTAT current, so at the hot corners vgp is held
+above its settled level, and once the window closes the PTAT loop (crossover near 160 kHz) takes
+about 2 us to pull it in while the tone sits 3 to 8 dB low. At the cold corners the start-up kick
+still takes vgp under its level before the preset can hold it, and the tone rises 2.6 to 3.6 dB.
+A preset whose current follows temperature, or a kick that the preset can stop, is the next step.
+The rows stay in ``signoff/pending`` with these figures.
 
 Verification cost
 -----------------

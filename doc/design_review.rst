@@ -190,3 +190,99 @@ all 64 codes at the five corners.
      - None for the transistor rows, which the specification sets at 16 codes. The model's
        64-code deviation is 0.31 dB at ss_cold.
      - ``model`` (model_deviation)
+
+A third review cloned the landed design and ran it as a new user would, with two held-out runs
+of all 64 codes at the five corners and at five points between them, and then read the plan of
+the wake-up, the 24 dB mode and the rest of the layout. It added the cases E1 to E7 and W1 to W5.
+The 24 dB mode (W1 to W5) is not built yet, so its cases name the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - ``make chain``, the main command, stops on a fresh clone because no GDS of the drawn cells
+       exists yet.
+     - high
+     - Every make target that simulates the drawn cells builds the layout first.
+     - ``.ci/run`` runs ``make chain`` on its clean clone before ``make test``
+   * - E2
+     - Every pd release throws a gain burst, 14.9 dB over the settled code-0 tone at tt and
+       18.7 dB at ss_cold, settling in 1.8 and 3.5 us.
+     - high
+     - A wake window from ``bias`` ties the converter's emitters and OTA mirror and the PTAT
+       loop's inputs and mirror, and presets vgc and vgp. The burst is 0.04 to 3.6 dB over the
+       five corners, and the wake-up 1.7 to 3.8 us. Both rows are still missed and pending after
+       three attempts.
+     - ``chain`` (wakeup_time, wakeup_peak) at every corner
+   * - E3
+     - Four attempts on the drift under mismatch moved knobs that shift every corner alike, while
+       the nominal drift changes sign between ss_cold and ff_cold.
+     - medium
+     - A table of one-sigma device sensitivities and of the nominal drift against four sizing
+       knobs. A fifth attempt from it gave 0.41 dB at ss_cold and 0.60 dB at ff_cold, so the row
+       stays pending.
+     - ``make drift-sensitivity``; ``temperature`` with 30 seeds
+   * - E4
+     - The model's offset was the nominal simulated offset, near 1e-14 V, and gave a user no
+       offset to design around.
+     - low
+     - The offset is a parameter of the model, 0 by default and bounded to the datasheet's
+       ±15 mV, and is documented as not a simulated draw.
+     - model testbench in ``make test``
+   * - E5
+     - The model's compression was compared with the transistors' over all corners, not at its
+       own corner.
+     - low
+     - The model bench measures the transistors' 1 dB compression at its own corner and prints
+       both.
+     - ``model`` (model_p1db_mvpp, transistor_p1db_mvpp)
+   * - E6
+     - Held-out runs: the model agrees with the transistors within 0.022 dB at the five corners
+       and 0.08 dB between them.
+     - none
+     - None.
+     - —
+   * - E7
+     - Under Verilator 5 the model's testbench stops at once, because its parameter reader used
+       ``$sscanf`` on a line that Verilator reads as empty.
+     - medium
+     - The reader splits each line itself. The testbench runs in Icarus and in Verilator, and
+       their 64 gains are compared.
+     - ``tests/test_model.py`` in ``make test``
+   * - W1
+     - The second core's bleeds sit on vgc, so in the 12 dB mode at code 63 they would deliver
+       about twice its fixed sink and drive its outputs to vdd.
+     - high
+     - The second core gets its own gate line vgc2 for bleeds and tail, from ``range_select``.
+       Not built yet.
+     - ``ac``, ``chain`` and ``cmfb_loop`` in both modes, once built
+   * - W2
+     - A second core at a fixed 3 dB gain cannot swing 300 mVpp at ss_cold.
+     - high
+     - The fixed tail is the code-63 current. Not built yet.
+     - ``compression`` in both modes, once built
+   * - W3
+     - Holding vgc near its code-0 level during pd would draw far more than the 2.3 uA left
+       under the power-down stretch row at 125 C.
+     - medium
+     - vgc stays clamped to vdd in power-down, and the preset acts only in the wake window.
+       The supply current with pd high is 7.9 uA at worst.
+     - ``powerdown`` at 125 C; ``chain``
+   * - W4
+     - In the 24 dB mode both cores follow one current, so every dB residual doubles and the
+       64-code deviation would reach about 0.62 dB at ss_cold.
+     - medium
+     - The model's 64-code deviation is to be judged in both modes. Not built yet.
+     - ``model`` in both modes, once built
+   * - W5
+     - A second extracted core in every deck would take a whole run past 45 minutes on 8 cores.
+     - medium
+     - Both modes to be measured in one run of each deck, with one ac and one chain deck timed
+       first. Not built yet.
+     - whole ``.ci/run``, timed, once built

@@ -44,6 +44,22 @@ class Values(unittest.TestCase):
     def test_unknown_corner_fails(self):
         self.assert_edit_fails("ss_hot", "typical_warm")
 
+    def test_row_without_a_value(self):
+        row = {"min": 24, "unit": "dB", "about": "wide range"}
+        values = read_values(CASE)
+        line = datasheet_figures.row_line("wide_gain_range", row, values, {"scalvo:spec:wide_gain_range"})
+        self.assertEqual(line[-1], "not measured, pending")
+        with self.assertRaises(FigureError):
+            datasheet_figures.row_line("wide_gain_range", row, values, set())
+
+    def test_missed_row_is_pending(self):
+        row = {"max": 13.5, "unit": "dB"}
+        values = read_values(CASE)
+        line = datasheet_figures.row_line("gain_range", row, values, {"scalvo:spec:gain_range"})
+        self.assertEqual(line[-1], "not met, pending")
+        with self.assertRaises(FigureError):
+            datasheet_figures.row_line("gain_range", {"min": 12}, values, {"scalvo:spec:gain_range"})
+
     def test_run_without_a_row_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             os.makedirs(os.path.join(folder, "spec"))
