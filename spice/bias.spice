@@ -25,7 +25,7 @@ XMbuffer i_buffer pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16
 * wake window
 * a small copy charges the timer from release, and wake stays high until the timer passes the nor threshold
 XMtimer_charge timer pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 0.6 ua
-XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=18 l=18 $ 0.65 pf, a window near 0.8 us
+XCtimer timer vss sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ 0.9 pf, a window near 1.1 us
 XMtimer_reset timer pd vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMnor_p1 nor_mid pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMnor_p2 wake timer nor_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,6 +59,6 @@ XMreplica16 vgc_replica vgc_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 
 XMreplica17 vgc_replica vgc_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMreplica18 vgc_replica vgc_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMreplica19 vgc_replica vgc_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpreset_pass vgc_replica wake_b vgc vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ slews vgc with 5 ua
+XMpreset_pass vgc_replica wake_b vgc vdd sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ l=0.5 to leak little into vgc at ff and 125 c
 
 .ends bias

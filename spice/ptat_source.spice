@@ -154,7 +154,7 @@ XMreplica7 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 
 XMreplica8 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreplica9 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreplica10 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpreset_pass vgp_replica wake_b vgp_drive vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMpreset_pass vgp_replica wake vgp_drive vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ nmos, since vgp sits near 0.6 v when cold
 
 * pd clamp
 XMclamp vgp pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ vgp to vdd in power-down

@@ -142,9 +142,11 @@ every configuration in `signoff/`:
 
     make test
 
-`.ci/run` installs what is missing and runs `make test` with an empty home folder. The sizing
+`.ci/run` installs what is missing and runs `make chain`, then `make test`, with an empty home
+folder on its clean clone. Every target that simulates builds the drawn cells' GDS first. The sizing
 sweeps are `make device-table` and `make core-gain`, the core's branch currents `make
-core-currents`, the range drift's sensitivities at ss_cold and ff_cold `make drift-sensitivity`, the runs at the crossings of process, supply, temperature and passives `make
+core-currents`, the range drift's sensitivities at ss_cold and ff_cold `make
+drift-sensitivity`, the runs at the crossings of process, supply, temperature and passives `make
 crossings`, and the model over temperature and supply at each corner's parameters `make
 model-records`. Their tables are committed in `sweeps/`. `make plots` draws the datasheet's
 curves from a transistor run at tt (it installs matplotlib in a virtual environment under
