@@ -289,10 +289,9 @@ at ss_cold but 0.36 dB at ff_cold, 0.64 dB with mismatch, in block decks). The r
 
 **Drift sensitivities.** ``make drift-sensitivity`` (``sweeps/drift_sensitivity.txt``) runs the
 temperature bench's analysis at ss_cold and ff_cold on the schematics of every block, with one
-patched copy of the netlists per case. The table was made on the circuits of this branch, before
-the changes to ``ptat_source`` and ``exponential_converter`` made elsewhere, so it must be made
-again once those are merged. Its nominal drift is +0.319 dB at ss_cold and -0.252 dB at ff_cold,
-as in the sign-off run on the schematic.
+patched copy of the netlists per case. The committed table was made on the circuits with the wake
+window below. Its nominal drift is +0.319 dB at ss_cold and -0.253 dB at ff_cold, as in the sign-off
+run on the schematic.
 
 Mismatch comes from the exponent and not from the core. One sigma of I_S in Q1 (0.216 %) moves the
 drift by -0.037 dB at ss_cold, one sigma of V_TH in the PTAT loop's OTA load and pair by +0.028 and
@@ -415,9 +414,9 @@ Each attempt below ran on the schematic in a private copy of the chain bench at 
 Each one buys its drop in peak with a longer wake-up or a slower code step, so none was kept.
 
 **Wake window.** The burst is now mended at its causes by a window that opens at the pd release.
-``bias`` holds a 0.65 pF MIM timer at 0 V in power-down. From the release a small copy of its
+``bias`` holds a 0.9 pF MIM timer at 0 V in power-down. From the release a small copy of its
 10 uA line (about 0.6 uA) charges it, and ``wake`` stays high until the timer passes the
-threshold of a NOR gate that also takes pd, about 0.8 us at tt. While ``wake`` is high:
+threshold of a NOR gate that also takes pd, about 1.1 us at tt. While ``wake`` is high:
 
 - the converter's two emitters are tied by an NMOS, and its OTA mirror is tied to vgc, so both
   emitters charge as one node, the OTA sees no error, and its pair cannot drag vgc as it turns on
@@ -447,12 +446,20 @@ The design failures met on the way:
 - Two new rows in the converter's rings left diffusion more than 15 um from a tap (13 LU.2 and
   13 LU.3 marks in Magic). A tap strip crosses each ring between the old rows and the new one, as
   in the gain core, and the strip function moved to the shared drawing primitives.
+- The first preset passes (l = 0.15 um) leaked into vgc and vgp at ff and 125 C, which are the
+  converter's and the PTAT loop's high-impedance OTA outputs, and took 0.047 dB off the range
+  there (drift at ff_cold -0.298 dB in the sensitivity table, against -0.252 dB). The passes are
+  l = 0.5 um, which gives -0.253 dB. The vgp pass is an NMOS, because vgp sits near 0.6 V at
+  ss_cold where a PMOS pass barely conducts, and the vgc pass is 12 um wide to slew as before.
+- At ss_cold the emitters had not finished charging when a 0.8 us window closed, and the tone
+  rose 7.9 dB. The window is 1.1 us at tt.
 
 Three attempts were made on the rows ``wakeup_time`` (at most 2 us) and ``wakeup_peak`` (at most
 1 dB). Attempt 1 is the PTAT start-up change above (precharge units and a slower kick), on the
-schematic. Attempts 2 and 3 ran on the schematic in a private copy of the chain bench, and
-attempt 3 again with the drawn converter extracted (``signoff sim signoff/scalvo.toml chain
---samples 0``), whose figures are given. Each cell gives wakeup_us, then wakeup_peak_db.
+schematic. Attempt 2 ran on the schematic in a private copy of the chain bench. The first line of
+attempt 3 ran with the drawn converter extracted (``signoff sim signoff/scalvo.toml chain
+--samples 0``), and the cell as built on the schematic in the private copy. Each cell gives
+wakeup_us, then wakeup_peak_db.
 
 .. list-table::
    :header-rows: 1
@@ -481,12 +488,18 @@ attempt 3 again with the drawn converter extracted (``signoff sim signoff/scalvo
      - 2.51, 2.96
      - 2.32, 9.91
      - 1.79, 4.99
-   * - 3: window in converter and PTAT loop, vgp preset, kick 1:32 (as built)
+   * - 3: window in converter and PTAT loop, vgp preset, kick 1:32, 0.8 us window
      - 2.78, 0.13
      - 2.31, 3.63
      - 3.78, 0.04
      - 1.69, 2.63
      - 2.89, 0.15
+   * - 3, as built: passes of l = 0.5 um, 1.1 us window, on the schematic
+     - 3.08, 0.09
+     - 2.39, 3.37
+     - 4.21, 0.14
+     - 2.13, 2.51
+     - 3.31, 0.09
 
 Variants of attempt 3 at tt, ss_cold and ss_hot on the schematic: a timer discharged by a PTAT
 sink (window longer when cold) gave 2.94, 0.96 / 2.38, 4.67 / 4.10, 0.09, and twice the vgp
@@ -496,7 +509,7 @@ Attempt 3 removes the windup and most of the burst, but both rows are still miss
 current of the vgp preset does not follow the PTAT current, so at the hot corners vgp is held
 above its settled level, and once the window closes the PTAT loop (crossover near 160 kHz) takes
 about 2 us to pull it in while the tone sits 3 to 8 dB low. At the cold corners the start-up kick
-still takes vgp under its level before the preset can hold it, and the tone rises 2.6 to 3.6 dB.
+still takes vgp under its level before the preset can hold it, and the tone rises 2.5 to 3.4 dB.
 A preset whose current follows temperature, or a kick that the preset can stop, is the next step.
 The rows stay in ``signoff/pending`` with these figures.
 
