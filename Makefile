@@ -19,8 +19,9 @@ signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 # simulating targets build the drawn cells first, since their rows run on the extraction
+# the main job judges only the locked rows of its two benches; make test judges the wake-up rows
 chain: layout
-	signoff sim signoff/scalvo.toml linearity chain --corner tt -j 2
+	signoff sim sweeps/chain.toml linearity chain --corner tt -j 2
 
 sweeps: device-table core-gain core-currents
 

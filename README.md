@@ -137,6 +137,9 @@ codes, then the chain's transient from power-up through a code step:
 
     make chain
 
+It runs through `sweeps/chain.toml`, which holds the two benches and the locked rows on them. The
+wake-up rows on the same chain bench, still missed, are judged by the test command.
+
 The test command runs the project's own tests, prints `signoff/pending`, and runs `signoff run` on
 every configuration in `signoff/`:
 
