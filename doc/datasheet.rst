@@ -78,18 +78,25 @@ Power-down and wake-up
 ----------------------
 
 With pd high every gate line is clamped, the 20 uA bias is sunk inside the bias block, and no
-branch draws current from vdd. The supply current is then 1.5 uA at tt and 7.7 uA at the fast
-corners, both at 125 C, against the stretch limit of 10 uA. After pd is released, the code-0 tone
-is within 1 dB of its settled amplitude 1.80 us later at tt and 3.52 us later at ss_cold. The
-converter loop winds up while its emitters charge, so the tone first overshoots its settled
-amplitude by up to 14.9 dB at tt and 18.7 dB at ss_cold. These figures are from the ``chain``
-bench in the run that the tables name.
+branch draws current from vdd. The supply current is then 1.5 uA at tt and 7.9 uA at the fast
+corners, both at 125 C, against the stretch limit of 10 uA.
+
+When pd is released, a wake window of about 1.1 us opens in the bias block. Inside it the
+converter's two emitters and the PTAT loop's two OTA inputs are each tied together, both OTA
+mirrors are tied to their outputs, and replicas preset vgc to its code-0 level and vgp near its
+cold level. The loops close when the window ends, and the replicas then draw no current. The
+code-0 tone rises at most 0.09 dB over its settled amplitude at tt and 3.18 dB at ss_cold (18.7 dB
+before the window was added), and is within 1 dB of it 3.09 us after the release at tt and 4.22 us
+at ss_hot. Both figures miss their rows (1 dB and 2 us), which stay open in the tables above. At
+the hot corners vgp is held above its settled level in the window, and the PTAT loop takes about
+2 us to pull it in afterwards. These figures are from the ``chain`` bench in the run that the
+tables name.
 
 Area
 ----
 
-The drawn core is exponential_converter, 102.7 x 98.5 um (10116 um2), and gain_core,
-116.6 x 129.3 um (15064 um2), 25180 um2 together, from ``signoff run signoff/scalvo_core.toml``
+The drawn core is exponential_converter, 102.7 x 113.5 um (11656 um2), and gain_core,
+116.6 x 129.2 um (15064 um2), 26720 um2 together, from ``signoff run signoff/scalvo_core.toml``
 in the run that the tables name. The other five blocks are not drawn.
 
 Model
@@ -172,7 +179,7 @@ Figures
 
 .. figure:: exponential_converter.png
 
-   Drawn exponential_converter, 102.7 x 98.5 um (``make layout-png``).
+   Drawn exponential_converter, 102.7 x 113.5 um (``make layout-png``).
 
 .. figure:: gain_core.png
 

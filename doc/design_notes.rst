@@ -534,6 +534,16 @@ corner at a time at tt, compression took 247 s of CPU and chain 252 s, against 4
 run exceeds the planned 60 CPU-minutes. ``scalvo_core.toml`` alone takes under a minute of wall
 time, and one DRC, LVS and extraction pass of a drawn cell takes 14 to 18 s of CPU.
 
+A whole ``.ci/run`` on a clean clone of commit 1d6b18a, which adds the main job (``make chain``)
+before the tests, the Verilator build of the model's testbench, the transistors' compression in
+the model bench and the wake window, took 41 minutes 40 seconds of wall time and 14336 s of user
+CPU time (about 240 CPU-minutes) on 8 cores, over the 30 minutes that a whole run is meant to
+stay within. The spec rows of ``signoff/scalvo.toml`` took 1507 s of wall time, its two faults
+603 s (the bit-2 fault reruns the model bench, compression included, at every corner), the main
+job about 3.5 minutes and the unit tests 100 s. Which bench adds the most was not measured bench
+by bench. This is not mended yet, and it is the first thing to take up before the 24 dB mode adds
+its rows.
+
 Crossings
 ---------
 

@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 3588251. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 1d6b18a. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -33,46 +33,52 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | Gain range, code 0 to 63, 10 MHz | at least 12 dB | 13.20 dB (13.71 dB at tt) | ff_hot | met |
+| Gain range with wide high (24 dB mode) | at least 24 dB | not measured | | not built, pending |
 | Gain at code 63, 10 MHz | at least 18 dB | 22.20 dB (22.82 dB at tt) | ff_cold | met |
 | -3 dB bandwidth at code 63 | at least 150 MHz | 170 MHz (208 MHz at tt) | ss_hot | met |
 | Deviation from the least-squares line, 16 codes | at most 0.5 dB | 0.20 dB | ss_cold | met |
 | Smallest gain step, 16 codes | at least 0 dB | 0.185 dB | ss_cold | met |
 | Change in gain range, -40 to 125 C | at most 0.5 dB | 0.32 dB | ss_cold | met |
 | Change in gain at code 32, -40 to 125 C | at most 2.5 dB | 0.79 dB | ss_cold | met |
-| Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 4.0 mV | ff_cold | met |
+| Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 3.5 mV | ff_cold | met |
 | Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 629 mVpp | ss_cold | met |
 | Power at code 63, 1.8 V, 27 C | at most 5 mW | 2.85 mW | tt | met |
-| Supply current with pd high, 125 C (stretch) | at most 10 uA | 7.7 uA | ff_cold at 125 C | met |
+| Supply current with pd high, 125 C (stretch) | at most 10 uA | 7.9 uA | ff_cold at 125 C | met |
 | Input-referred noise, code 63, 10 MHz (stretch, .noise estimate) | at most 10 nV/rtHz | 8.2 nV/rtHz | ss_hot | met |
-| Whole chain in transient, range, typical | at least 12 dB | 13.76 dB | tt | met |
-| Whole chain in transient, range | at least 12 dB | 13.18 dB | ff_hot | met |
+| Whole chain in transient, range, typical | at least 12 dB | 13.69 dB | tt | met |
+| Whole chain in transient, range | at least 12 dB | 13.07 dB | ff_hot | met |
 | CMFB loop phase margin, codes 0 and 63 | at least 45 deg | 52.3 deg | ff_hot | met |
-| Converter loop phase margin, codes 0 and 63 | at least 45 deg | 68.3 deg | tt | met |
-| PTAT loop phase margin | at least 45 deg | 57.5 deg | ss_hot | met |
-| PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 5.4 us | ss_hot | met |
-| Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.65 dB | ff_hot | met |
-| Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.65 dB | ss_cold | not met, pending |
+| Converter loop phase margin, codes 0 and 63 | at least 45 deg | 68.2 deg | tt | met |
+| PTAT loop phase margin | at least 45 deg | 57.6 deg | ss_hot | met |
+| PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 6.8 us | ss_hot | met |
+| Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.78 dB | ff_hot | met |
+| Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.54 dB | ss_cold | not met, pending |
+| Wake-up time, pd release to the code-0 tone within 1 dB | at most 2 us | 4.22 us (3.09 us at tt) | ss_hot | not met, pending |
+| Peak tone after the pd release over its settled amplitude | at most 1 dB | 3.18 dB (0.09 dB at tt) | ss_cold | not met, pending |
+| Wake-up time (stretch) | at most 1 us | 4.22 us | ss_hot | not met |
 | Model against transistors, 16 linearity codes (model) | at most 0.3 dB | 0.021 dB | ff_hot | met |
 | Deviation from the least-squares line, 64 codes (model) | at most 0.5 dB | 0.31 dB | ss_cold | met |
 | Smallest gain step, 64 codes (model) | at least 0 dB | 0.186 dB | ss_cold | met |
 
-The two rows under mismatch are the project's own, added for the matching of the PTAT loop. The
-three model rows compare the real-number model with its own transistor run (see Model below), and
-the datasheet, `doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt
-and code 63 the stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output
-buffer). The two stability rows of `scalvo_core.toml` give the same margins on the drawn cells.
-The same run printed figures without rows:
+The rows under mismatch and the wake-up rows are the project's own. The three model rows compare
+the real-number model with its own transistor run (see Model below), and the datasheet,
+`doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt and code 63 the
+stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output buffer). The two
+stability rows of `scalvo_core.toml` give the same margins on the drawn cells. The same run
+printed figures without rows:
 
 | Figure | Value | Where |
 |---|---|---|
-| Wake-up time, pd release to the code-0 tone within 1 dB | 1.80 us at tt, 3.52 us worst | ss_cold |
-| Peak tone during wake-up over its settled amplitude | 14.9 dB at tt, 18.7 dB worst | ss_cold |
-| Cancel pair loop gain, code 63, 30 seeds | 0.157 mean, 0.171 highest (latch at 1) | ff_cold |
-| Core differential output resistance over the load halves, code 63 | 1.027 highest at the five corners, 1.030 highest of the 150 seeds | tt |
+| Cancel pair loop gain, code 63, 30 seeds | 0.158 mean, 0.168 highest (latch at 1) | ff_cold |
+| Core differential output resistance over the load halves, code 63 | 1.027 at tt, 1.030 highest of the seeds | |
 | Model 1 dB compression, code 63 | 758 mVpp at tt, 605 mVpp lowest | ss_cold |
+| Transistors' 1 dB compression in the model bench, code 63 | 788 mVpp at tt, 638 mVpp lowest | ss_cold |
 
-The wake-up overshoot comes from the converter loop winding up while its emitters charge, and is
-described in the design notes.
+After a pd release a wake window of about 1.1 us ties the converter's and the PTAT loop's OTA
+inputs and mirrors and presets vgc and vgp, which took the burst from 18.7 dB to 3.2 dB at worst.
+The wake-up rows are still missed, and the design notes give the three attempts and the causes
+that remain. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
+(`make drift-sensitivity`).
 
 ## Layout
 
@@ -83,7 +89,7 @@ time. Both cells pass the kit's KLayout and Magic DRC and match their schematics
 
 | Cell | Size | Devices | Extracted wiring |
 |---|---|---|---|
-| exponential_converter | 102.7 x 98.5 um | 72 | 858 fF |
+| exponential_converter | 102.7 x 113.5 um | 74 | 939 fF |
 | gain_core | 116.6 x 129.3 um | 286 | 1310 fF |
 
 The PNPs are a 2 x 4 common centroid (ABBA over BAAB) at 6.44 um pitch, so that their collector
