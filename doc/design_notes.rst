@@ -455,8 +455,11 @@ The design failures met on the way:
   rose 7.9 dB. The window is 1.1 us at tt.
 
 Three attempts were made on the rows ``wakeup_time`` (at most 2 us) and ``wakeup_peak`` (at most
-1 dB). Attempt 1 is the PTAT start-up change above (precharge units and a slower kick), on the
-schematic. Attempt 2 ran on the schematic in a private copy of the chain bench. The first line of
+1 dB). Attempt 1 changed the PTAT source alone, on the schematic. Twenty extra PTAT units fed each of
+ptat_e1 and ptat_e2 until a copy on the OTA mirror saw the pair conduct, the start device was
+l = 4 um and the sense sink 1:128. It cut the peak at tt, but the mirror diode still stood near
+vdd as the pair turned on, the 41 extra units added about 11 pF to vgp, and the hot corners got
+slower, so the cell was not kept. Attempt 2 ran on the schematic in a private copy of the chain bench. The first line of
 attempt 3 ran with the drawn converter extracted (``signoff sim signoff/scalvo.toml chain
 --samples 0``), and the cell as built on the schematic in the private copy. Each cell gives
 wakeup_us, then wakeup_peak_db.

@@ -140,7 +140,7 @@ XMtie_inputs ptat_e1 wake ptat_r vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 
 XMtie_mirror ota_mirror wake_b vgp_drive vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * vgp preset
-* a constant 5 ua into eleven units holds vgp near its cold level and under it at every other temperature
+* a constant 5 ua into eleven units holds them near their cold current, under the settled current when warmer
 XMpreset_sink vgp_replica i_ptat preset_switch vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ one unit of the i_ptat diode
 XMpreset_switch preset_switch wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMreplica0 vgp_replica vgp_replica vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ ptat unit
