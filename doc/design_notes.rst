@@ -543,7 +543,9 @@ the model bench and the wake window, took 41 minutes 40 seconds of wall time and
 CPU time (about 240 CPU-minutes) on 8 cores, over the 30 minutes that a whole run is meant to
 stay within. The spec rows of ``signoff/scalvo.toml`` took 1507 s of wall time, its two faults
 603 s (the bit-2 fault reruns the model bench, compression included, at every corner), the main
-job about 3.5 minutes and the unit tests 100 s. Which bench adds the most was not measured bench
+job about 3.5 minutes and the unit tests 100 s. A second whole run, of commit db55caa with only documents and a
+comment changed, took 33 minutes 33 seconds and 11708 s of user CPU time, with the spec rows at
+1250 s and the faults at 464 s, so the figure moves by about a fifth between runs of one design. Which bench adds the most was not measured bench
 by bench. This is not mended yet, and it is the first thing to take up before the 24 dB mode adds
 its rows.
 
