@@ -34,6 +34,7 @@ module scalvo_model #(
   real pole_hz;
   real limit_v;
   bit  loaded = 0;
+  bit  spans = 0;
 
   // dac: the sum of the bit currents that the word steers into r_dac
   function automatic real dac_current(int p, logic [5:0] word);
@@ -69,12 +70,19 @@ module scalvo_model #(
     return (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2));
   endfunction
 
+  // a file that holds the corner alone serves its own temperature and supply only
   function automatic real word_gain_db(logic [5:0] word, real t, real v);
     real g0 = point_gain_db(0, word);
     real wt1 = lagrange(t, point_temp_c[0], point_temp_c[1], point_temp_c[2]);
     real wt2 = lagrange(t, point_temp_c[0], point_temp_c[2], point_temp_c[1]);
     real wv3 = lagrange(v, point_vdd_v[0], point_vdd_v[3], point_vdd_v[4]);
     real wv4 = lagrange(v, point_vdd_v[0], point_vdd_v[4], point_vdd_v[3]);
+    if (!spans) begin
+      if (t != point_temp_c[0] || v != point_vdd_v[0])
+        $fatal(1, "model: the parameter file holds its corner alone, %g C and %g V, not %g C and %g V",
+               point_temp_c[0], point_vdd_v[0], t, v);
+      return g0;
+    end
     return g0 + wt1 * (point_gain_db(1, word) - g0) + wt2 * (point_gain_db(2, word) - g0)
               + wv3 * (point_gain_db(3, word) - g0) + wv4 * (point_gain_db(4, word) - g0);
   endfunction
@@ -188,28 +196,47 @@ module scalvo_model #(
     set_fields[p] += 1;
   endtask
 
+  // a first field that starts with # makes a comment line
+  task automatic take_line(input string path, input string line);
+    string first;
+    split(line);
+    if (fields.size() != 0) first = fields[0];
+    if (fields.size() != 0 && first[0] != "#") take(path, line);
+  endtask
+
   task automatic load(input string path);
-    integer fd;
-    string line, first;
+    integer fd, c;
+    byte character;
+    string line;
 
     fd = $fopen(path, "r");
     if (fd == 0) $fatal(1, "model: cannot open %0s", path);
     keys.delete();
     for (int k = 0; k < POINTS; k++) set_fields[k] = 0;
 
-    // a first field that starts with # makes a comment line
-    while ($fgets(line, fd) != 0) begin
-      split(line);
-      if (fields.size() != 0) first = fields[0];
-      if (fields.size() != 0 && first[0] != "#") take(path, line);
+    // read by character, because icarus 12 takes only a reg in $fgets
+    line = "";
+    c = $fgetc(fd);
+    while (c != -1) begin
+      if (c == 10) begin
+        take_line(path, line);
+        line = "";
+      end else begin
+        character = c[7:0];
+        line = $sformatf("%0s%c", line, character);
+      end
+      c = $fgetc(fd);
     end
+    take_line(path, line);
     $fclose(fd);
 
+    // the corner, then either all four points of its axes or none of them
+    spans = set_fields[1] != 0;
     for (int k = 0; k < POINTS; k++)
-      if (set_fields[k] != (k == 0 ? 20 : 18))
+      if (set_fields[k] != (k == 0 ? 20 : spans ? 18 : 0))
         $fatal(1, "model: %0s: point %0d has %0d fields", path, k, set_fields[k]);
-    if (point_temp_c[1] == point_temp_c[0] || point_temp_c[2] == point_temp_c[0] || point_temp_c[1] == point_temp_c[2]
-        || point_vdd_v[3] == point_vdd_v[0] || point_vdd_v[4] == point_vdd_v[0] || point_vdd_v[3] == point_vdd_v[4])
+    if (spans && (point_temp_c[1] == point_temp_c[0] || point_temp_c[2] == point_temp_c[0] || point_temp_c[1] == point_temp_c[2]
+        || point_vdd_v[3] == point_vdd_v[0] || point_vdd_v[4] == point_vdd_v[0] || point_vdd_v[3] == point_vdd_v[4]))
       $fatal(1, "model: %0s: the points do not span temperature and supply", path);
     if (pole_hz <= 0.0 || limit_v <= 0.0)
       $fatal(1, "model: %0s: pole and limit must be positive", path);

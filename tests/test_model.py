@@ -78,11 +78,32 @@ class Simulator:
         return result, table
 
 
-def icarus(folder, name, offset=None):
+def icarus_installs():
+    """Each Icarus on the machine once, the one on the PATH first, as (version, iverilog, vvp)."""
+    folders = os.environ.get("PATH", "").split(os.pathsep) + ["/usr/local/bin", "/usr/bin"]
+    found, versions = [], set()
+    for folder in folders:
+        compiler, runtime = os.path.join(folder, "iverilog"), os.path.join(folder, "vvp")
+        if not (os.access(compiler, os.X_OK) and os.access(runtime, os.X_OK)):
+            continue
+        banner = subprocess.run([compiler, "-V"], capture_output=True, text=True).stdout
+        match = re.search(r"Icarus Verilog version (\S+)", banner)
+        if not match:
+            raise RuntimeError(f"{compiler} -V printed no version: {banner[:200]}")
+        if match.group(1) not in versions:
+            versions.add(match.group(1))
+            found.append((match.group(1), compiler, runtime))
+    if not found:
+        raise RuntimeError("no Icarus Verilog (iverilog and vvp) is installed")
+    return found
+
+
+def icarus(folder, name, offset=None, install=None):
+    _, compiler, runtime = install or icarus_installs()[0]
     target = os.path.join(folder, f"{name}.vvp")
     options = [] if offset is None else [f"-Pscalvo_model_tb.OFFSET_V={offset}"]
-    build(["iverilog", "-g2012", *options, "-o", target, *SOURCES], folder)
-    return Simulator(name, ["vvp", "-n", target], folder)
+    build([compiler, "-g2012", *options, "-o", target, *SOURCES], folder)
+    return Simulator(name, [runtime, "-n", target], folder)
 
 
 def verilator(folder, name, offset=None):
@@ -94,21 +115,23 @@ def verilator(folder, name, offset=None):
 
 
 class ModelTestbench(unittest.TestCase):
-    """The testbench built in Icarus and in Verilator 5, which must agree."""
+    """The testbench built in every Icarus on the machine and in Verilator 5, which must agree."""
 
     @classmethod
     def setUpClass(cls):
-        for tool in ("iverilog", "vvp", "verilator"):
-            if shutil.which(tool) is None:
-                raise RuntimeError(f"{tool} is not installed")
+        if shutil.which("verilator") is None:
+            raise RuntimeError("verilator is not installed")
         version = subprocess.run(["verilator", "--version"], capture_output=True, text=True).stdout
         match = re.match(r"Verilator (\d+)\.", version)
         if not match or int(match.group(1)) < 5:
             raise RuntimeError(f"Verilator 5 or later is needed, found: {version.strip()}")
         cls.folder = tempfile.TemporaryDirectory()
-        cls.icarus = icarus(cls.folder.name, "icarus")
+        installs = icarus_installs()
+        cls.icaruses = [icarus(cls.folder.name, f"icarus_{install[0]}", install=install) for install in installs]
+        cls.icarus = cls.icaruses[0]
         cls.verilator = verilator(cls.folder.name, "verilator")
-        cls.simulators = (cls.icarus, cls.verilator)
+        cls.simulators = (*cls.icaruses, cls.verilator)
+        print(f"model testbench simulators: {', '.join(simulator.name for simulator in cls.simulators)}")
 
     @classmethod
     def tearDownClass(cls):
@@ -145,12 +168,13 @@ class ModelTestbench(unittest.TestCase):
                 runs = [simulator.run(CORNER, *options, "+compression=yes") for simulator in self.simulators]
                 for result, _ in runs:
                     self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
-                (icarus_result, icarus_gains), (verilator_result, verilator_gains) = runs
-                self.assertEqual(sorted(verilator_gains), list(range(64)))
-                for word in range(64):
-                    self.assertAlmostEqual(icarus_gains[word], verilator_gains[word], delta=GAIN_TOLERANCE_DB)
-                self.assertAlmostEqual(printed(icarus_result.stdout, "model_p1db_mvpp"),
-                                       printed(verilator_result.stdout, "model_p1db_mvpp"), delta=0.01)
+                (first_result, first_gains), others = runs[0], runs[1:]
+                for simulator, (result, gains) in zip(self.simulators[1:], others):
+                    self.assertEqual(sorted(gains), list(range(64)), simulator.name)
+                    for word in range(64):
+                        self.assertAlmostEqual(first_gains[word], gains[word], delta=GAIN_TOLERANCE_DB)
+                    self.assertAlmostEqual(printed(first_result.stdout, "model_p1db_mvpp"),
+                                           printed(result.stdout, "model_p1db_mvpp"), delta=0.01)
 
     def test_compression_of_the_limit(self):
         result, _ = self.icarus.run(CORNER, "+compression=yes")
@@ -194,6 +218,31 @@ class ModelTestbench(unittest.TestCase):
                 result, gains = simulator.run(os.path.join(CASES, "no_such.params"))
                 self.assertNotEqual(result.returncode, 0)
                 self.assertIn("cannot open", result.stdout + result.stderr)
+                self.assertEqual(gains, {})
+
+    def test_corner_alone(self):
+        corner_only = os.path.join(self.folder.name, "corner_only.params")
+        with open(CORNER) as source, open(corner_only, "w") as target:
+            target.writelines(line for line in source if line.startswith(("#", "0 ")))
+        _, reference = self.icarus.run(CORNER)
+        for simulator in self.simulators:
+            with self.subTest(simulator.name):
+                result, gains = simulator.run(corner_only)
+                self.assertEqual(result.returncode, 0, result.stdout + result.stderr)
+                self.assertEqual(gains, reference)
+                result, gains = simulator.run(corner_only, "+temp=125")
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("holds its corner alone", result.stdout + result.stderr)
+
+    def test_some_axis_points_fail(self):
+        short = os.path.join(self.folder.name, "axes_short.params")
+        with open(CORNER) as source, open(short, "w") as target:
+            target.writelines(line for line in source if not line.startswith(("3 ", "4 ")))
+        for simulator in self.simulators:
+            with self.subTest(simulator.name):
+                result, gains = simulator.run(short)
+                self.assertNotEqual(result.returncode, 0)
+                self.assertIn("point 3 has 0 fields", result.stdout + result.stderr)
                 self.assertEqual(gains, {})
 
     def test_missing_point_fails(self):
