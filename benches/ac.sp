@@ -13,10 +13,10 @@ Itap_probe xdut.xcore.cancel_tap_n xdut.xcore.cancel_tap_p dc 0 ac 0
 .control
 set num_threads=1
 
-* code 63: operating point and headroom
-alterparam code=63
-reset
-op
+* code 63, the fixture's word: the sweep keeps its operating point, which gives the headroom
+option keepopinfo
+ac dec 40 1e5 3e9
+setplot previous
 let tail_node = v(xdut.xcore.tail)
 let bleed_vsd = v(vdd) - v(xdut.core_outp)
 let bleed_vsg = v(vdd) - v(xdut.vgc)
@@ -33,8 +33,7 @@ echo "cmfb_pair_vds_n_v = $&cmfb_vds_n"
 echo "follower_bias_vsd_v = $&follower_bias_vsd"
 echo "core_output_cm_v = $&core_cm"
 echo "output_cm_v = $&output_cm"
-
-ac dec 40 1e5 3e9
+setplot next
 let emf = v(src_p) - v(src_n)
 let gain = db((v(outp) - v(outn))/emf)
 let stage_in = db(v(xdut.in_outp, xdut.in_outn)/emf)
@@ -87,10 +86,12 @@ echo "core_rout_ratio = $&rout_ratio"
 echo "core_device_rout_ratio = $&device_ratio"
 echo "cancel_loop_gain = $&loop_gain"
 
-* code 0
-alterparam code=0
-reset
-op
+* code 0, with the sources and probes as the fixture has them
+alter @iout_probe[acmag]=0
+alter @itap_probe[acmag]=0
+alter @vsrc_p[acmag]=0.5
+alter @vsrc_n[acmag]=0.5
+alter vcode dc=0
 ac dec 40 1e5 3e9
 let emf = v(src_p) - v(src_n)
 let gain = db((v(outp) - v(outn))/emf)

@@ -9,8 +9,7 @@ Vdd vdd 0 {vdd}
 set num_threads=1
 * tian's two runs: 1 v in the series probe, then 1 a in the shunt probe
 foreach code 0 63
-  alterparam code=$code
-  reset
+  alter vcode dc=$code
   alter @v.xdut.vcmfb_loop[acmag]=1
   alter @i.xdut.icmfb_loop[acmag]=0
   alter @vsrc_p[acmag]=0

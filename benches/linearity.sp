@@ -9,8 +9,7 @@ Vdd vdd 0 {vdd}
 set num_threads=1
 * codes that set each bit alone and in adjacent pairs, so a swap of two bits shows as a negative step
 foreach code 0 1 2 4 8 15 16 23 24 31 32 40 47 48 56 63
-  alterparam code=$code
-  reset
+  alter vcode dc=$code
   ac lin 1 10e6 10e6
   let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
   echo "gain_db_code$code = $&gain"

@@ -7,8 +7,8 @@ Vdd vdd 0 {vdd}
 
 .control
 set num_threads=1
-alterparam pd_level=1
-reset
+let supply = @vdd[dc]
+alter vpd dc=$&supply
 save vdd#branch
 tran 10n 4u
 meas tran idd avg vdd#branch from=2u to=4u

@@ -8,43 +8,31 @@ Vdd vdd 0 {vdd}
 .control
 set num_threads=1
 
-* cold
-* reset restores the deck's temperature, so the option follows it
-alterparam code=0
-reset
+* option temp changes the temperature for the next analysis without a reset
 option temp=-40
+alter vcode dc=0
 ac lin 1 10e6 10e6
 let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
 set cold0 = "$&gain"
-alterparam code=32
-reset
-option temp=-40
+alter vcode dc=32
 ac lin 1 10e6 10e6
 let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
 set cold32 = "$&gain"
-alterparam code=63
-reset
-option temp=-40
+alter vcode dc=63
 ac lin 1 10e6 10e6
 let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
 set cold63 = "$&gain"
 
-* hot
-alterparam code=0
-reset
 option temp=125
+alter vcode dc=0
 ac lin 1 10e6 10e6
 let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
 set hot0 = "$&gain"
-alterparam code=32
-reset
-option temp=125
+alter vcode dc=32
 ac lin 1 10e6 10e6
 let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
 set hot32 = "$&gain"
-alterparam code=63
-reset
-option temp=125
+alter vcode dc=63
 ac lin 1 10e6 10e6
 let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))
 set hot63 = "$&gain"
