@@ -23,7 +23,9 @@ Rsrc_n src_n inn 500
 .control
 set num_threads=1
 save outp outn g5_drive pd_drive vdd
-tran 0.5n 9u 0 0.5n uic
+* a 2 ns step gives 50 points a period of the tone for the one-period envelope, and moves range and
+* wake-up by under 0.01 db and 0.003 us from a 0.5 ns step at tt and ss_cold
+tran 2n 9u 0 2n uic
 linearize outp outn g5_drive pd_drive
 let out = v(outp) - v(outn)
 let cm = (v(outp) + v(outn))/2

@@ -16,10 +16,15 @@ Rsrc_n src_n inn 500
 set num_threads=1
 save src_p src_n outp outn
 set step = 0
+* the amplitude is altered in place, so the netlist is read once
+* a 2 ns step gives 50 points a period of the tone, and moves the 1 db point by 1 mvpp or less from
+* a 0.25 ns step at tt and ss_cold
 foreach amplitude 0.004 0.008 0.016 0.024 0.032 0.04 0.048 0.064 0.096 0.128 0.2
-  alterparam amp=$amplitude
-  reset
-  tran 0.25n 500n 0 0.25n
+  let half = $amplitude/2
+  let minus = -$amplitude/2
+  alter @vsrc_p[sin] = [ 0 $&half 10e6 ]
+  alter @vsrc_n[sin] = [ 0 $&minus 10e6 ]
+  tran 2n 500n 0 2n
   linearize src_p src_n outp outn
   let emf = v(src_p) - v(src_n)
   let out = v(outp) - v(outn)
