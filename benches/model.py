@@ -17,6 +17,7 @@ REFERENCE_EMF = 0.004
 BRACKET = (0.92, 1.06, 1.2)
 REFINE = (0.95, 1.05)
 TRANSIENT_NS = 300
+STEP_NS = 2
 WINDOW_PERIODS = 2
 
 
@@ -65,8 +66,8 @@ def probed_top(text):
 
 # characterisation deck at one temperature and supply
 
-def code_lines(code, vdd):
-    return [f"alter vg{k} dc={vdd if code >> k & 1 else 0}" for k in range(BITS)]
+def code_lines(code):
+    return [f"alter vcode dc={code}"]
 
 
 def deck_head(title, header, netlist, top, overrides=()):
@@ -95,7 +96,7 @@ def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
         "* dac bit currents into the converter",
     ]
     for code in [0] + [1 << k for k in range(BITS)] + [63]:
-        lines += code_lines(code, vdd) + [
+        lines += code_lines(code) + [
             "op",
             "let idac = i(v.xdut.vprobe_dac_out)",
             f'echo "model dac {code} $&idac"',
@@ -108,16 +109,19 @@ def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
         "set full = \"$&idac\"",
         "",
         "* converter and core against the injected dac current, at code 0",
-    ] + code_lines(0, vdd)
+        "* each ac analysis keeps its operating point, which gives the tail current",
+        "option keepopinfo",
+    ] + code_lines(0)
     for step in range(SWEEP_STEPS + 1):
         lines += [
             f"let inject = $full*{step}/{SWEEP_STEPS}",
             "set inject = \"$&inject\"",
             "alter @i.xdut.iinject[dc] = $inject",
-            "op",
+            "ac lin 1 10e6 10e6",
+            "setplot previous",
             "let itail = i(v.xdut.vprobe_itail)",
             "set itail = \"$&itail\"",
-            "ac lin 1 10e6 10e6",
+            "setplot next",
             "let emf = v(src_p) - v(src_n)",
             "let gin = db(v(xdut.in_outp, xdut.in_outn)/emf)",
             "let gcore = db(v(xdut.core_outp, xdut.core_outn)/v(xdut.in_outp, xdut.in_outn))",
@@ -304,8 +308,7 @@ def chain_deck(header, netlist):
                       f"{ROOT}/spice/scalvo.spice")
     lines += [
         f"foreach code {' '.join(str(code) for code in LINEARITY_CODES)}",
-        "  alterparam code=$code",
-        "  reset",
+        "  alter vcode dc=$code",
         "  ac lin 1 10e6 10e6",
         "  let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))",
         '  echo "model chain $code $&gain"',
@@ -379,9 +382,9 @@ def compression_deck(header, netlist, amplitudes, first):
     ]
     for index, amplitude in enumerate(amplitudes, first):
         lines += [
-            f"alterparam amp={amplitude:.6g}",
-            "reset",
-            f"tran 0.25n {TRANSIENT_NS}n 0 0.25n",
+            f"alter @vsrc_p[sin] = [ 0 {amplitude / 2:.6g} 10e6 ]",
+            f"alter @vsrc_n[sin] = [ 0 {-amplitude / 2:.6g} 10e6 ]",
+            f"tran {STEP_NS:g}n {TRANSIENT_NS}n 0 {STEP_NS:g}n",
             "linearize src_p src_n outp outn",
             "let emf = v(src_p) - v(src_n)",
             "let out = v(outp) - v(outn)",
@@ -456,18 +459,25 @@ def compression_figures(model_p1db_mvpp, transistor_p1db_mvpp, steps):
 
 # figures
 
+def model_figures(gains):
+    """The model's own figures over the 64 words."""
+    codes = sorted(gains)
+    figures = linearity(codes, [gains[code] for code in codes])
+    return {
+        "deviation_db": figures["deviation_db"],
+        "min_step_db": figures["min_step_db"],
+        "model_slope_db_per_code": figures["slope_db_per_code"],
+        "model_range_db": gains[63] - gains[0],
+    }
+
+
 def compare(model_gains, chain_gains):
-    codes = sorted(model_gains)
-    figures = linearity(codes, [model_gains[code] for code in codes])
     differences = {code: model_gains[code] - chain_gains[code] for code in chain_gains}
     worst = max(differences, key=lambda code: abs(differences[code]))
     return {
         "agreement_db": abs(differences[worst]),
         "agreement_code": worst,
-        "deviation_db": figures["deviation_db"],
-        "min_step_db": figures["min_step_db"],
-        "model_slope_db_per_code": figures["slope_db_per_code"],
-        "model_range_db": model_gains[63] - model_gains[0],
+        **model_figures(model_gains),
         "chain_range_db": chain_gains[63] - chain_gains[0],
     }
 
@@ -524,7 +534,12 @@ def model_gains(folder, build, parameters, temp=None, vdd=None, compression=Fals
         return parse_model_gains(handle.read()), p1db
 
 
-def main():
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv not in ([], ["corner"]):
+        print("model: usage: model.py [corner]", file=sys.stderr)
+        return 2
+    corner_alone = argv == ["corner"]
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -547,14 +562,21 @@ def main():
         with open(top, "w") as handle:
             handle.write(text)
 
+        # with corner, the corner's own point only: the model then serves that temperature and supply alone
         all_parameters = []
-        for index, (t, v) in enumerate(points(temp, vdd)):
+        for index, (t, v) in enumerate(points(temp, vdd)[:1] if corner_alone else points(temp, vdd)):
             output = spice(folder, f"characterise_{index}", characterise_deck(header, netlist, top, t, v, index == 0))
             data = parse_characterisation(output, index == 0, t, v)
             all_parameters.append(point_parameters(data, t, v, index == 0))
         parameters = os.path.join(folder, "model.params")
         with open(parameters, "w") as handle:
             handle.write(parameter_text(corner, all_parameters))
+        if corner_alone:
+            gains, _ = model_gains(folder, compile_model(folder), parameters)
+            figures = {**model_figures(gains), "model_gain0_db": gains[0], "model_gain63_db": gains[63]}
+            for name, value in figures.items():
+                print(f"{name} = {value:.6g}")
+            return 0
 
         gains, p1db = model_gains(folder, compile_model(folder), parameters, compression=True)
         if p1db is None:

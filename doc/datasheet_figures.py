@@ -6,7 +6,7 @@ import tomllib
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-MODEL_ROWS = ("model_agreement", "model_deviation", "model_monotonic")
+MODEL_ROWS = ("model_agreement", "model_deviation", "model_monotonic", "model_corner_monotonic")
 PRINTED = (
     ("model", "command.log", "model_p1db_mvpp", "1 dB compression, code 63", "mVpp", "model"),
     ("model", "command.log", "transistor_p1db_mvpp", "1 dB compression, code 63, short transient in the model bench", "mVpp",

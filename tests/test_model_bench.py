@@ -41,8 +41,8 @@ def fake_spice(law):
         decks.append(deck)
         amplitude = None
         for line in deck.splitlines():
-            if line.startswith("alterparam amp="):
-                amplitude = float(line.split("=")[1])
+            if line.startswith("alter @vsrc_p[sin] = ["):
+                amplitude = 2 * float(line.split()[5])
             if line.startswith("wrdata transistor_compression_"):
                 write_tone(os.path.join(folder, line.split()[1]), amplitude, law(amplitude))
         return ""
@@ -197,14 +197,21 @@ class Environment(unittest.TestCase):
         try:
             for name in [name for name in os.environ if name.startswith("SIGNOFF_")]:
                 del os.environ[name]
-            self.assertEqual(model.main(), 2)
+            self.assertEqual(model.main([]), 2)
+            self.assertEqual(model.main(["corner"]), 2)
             os.environ.update({"SIGNOFF_DIR": "/nonexistent", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                                "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
                                "SPICE_USERINIT_DIR": "/nonexistent"})
-            self.assertEqual(model.main(), 2)
+            self.assertEqual(model.main([]), 2)
+            self.assertEqual(model.main(["corner"]), 2)
         finally:
             os.environ.clear()
             os.environ.update(saved)
+
+    def test_unknown_mode_fails(self):
+        for argv in (["words"], ["corner", "corner"]):
+            with self.subTest(argv=argv):
+                self.assertEqual(model.main(argv), 2)
 
 
 class ModelRun(unittest.TestCase):
@@ -229,13 +236,16 @@ class TransistorCompression(unittest.TestCase):
     def test_deck_numbers_its_files_from_first(self):
         deck = model.compression_deck("h.spice", "n.spice", [0.004, 0.02, 0.03], 4)
         lines = deck.splitlines()
-        self.assertEqual([line for line in lines if line.startswith("alterparam")],
-                         ["alterparam amp=0.004", "alterparam amp=0.02", "alterparam amp=0.03"])
+        self.assertEqual([line for line in lines if line.startswith("alter @vsrc_")],
+                         ["alter @vsrc_p[sin] = [ 0 0.002 10e6 ]", "alter @vsrc_n[sin] = [ 0 -0.002 10e6 ]",
+                          "alter @vsrc_p[sin] = [ 0 0.01 10e6 ]", "alter @vsrc_n[sin] = [ 0 -0.01 10e6 ]",
+                          "alter @vsrc_p[sin] = [ 0 0.015 10e6 ]", "alter @vsrc_n[sin] = [ 0 -0.015 10e6 ]"])
+        self.assertNotIn("reset", lines)
         self.assertEqual([line.split()[1] for line in lines if line.startswith("wrdata")],
                          ["transistor_compression_4", "transistor_compression_5", "transistor_compression_6"])
         self.assertIn("Vsrc_p src_p cm dc 0 sin(0 {amp/2} 10e6)", lines)
         self.assertIn("Vsrc_n src_n cm dc 0 sin(0 {-amp/2} 10e6)", lines)
-        self.assertIn(f"tran 0.25n {model.TRANSIENT_NS}n 0 0.25n", lines)
+        self.assertIn(f"tran 2n {model.TRANSIENT_NS}n 0 2n", lines)
         self.assertLess(lines.index(".include h.spice"), lines.index(".include n.spice"))
 
     def test_tone_amplitudes(self):
