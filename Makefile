@@ -5,7 +5,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
 CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
 
-.PHONY: test unit signoff chain sweeps device-table core-gain core-currents drift-sensitivity crossings model-records datasheet-figures layout layout-png clean
+.PHONY: test unit signoff chain sweeps device-table core-gain core-currents drift-sensitivity crossings model-records datasheet-figures run-costs layout layout-png clean
 
 test: unit signoff
 
@@ -100,6 +100,10 @@ datasheet-figures:
 	@test -n "$(RUN)" || { echo "name the run: make datasheet-figures RUN='...'" >&2; exit 1; }
 	python3 doc/datasheet_figures.py build/signoff/scalvo "$(RUN)" > doc/datasheet_figures.rst.tmp
 	@mv doc/datasheet_figures.rst.tmp doc/datasheet_figures.rst
+
+# each bench's time in the whole run that make chain and make test leave
+run-costs:
+	python3 sweeps/run_costs.py build/signoff/scalvo build/signoff/scalvo_core "build/signoff/chain.sim.linearity+chain"
 
 layout: build/layout/exponential_converter.gds build/layout/gain_core.gds
 
