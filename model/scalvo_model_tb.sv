@@ -60,6 +60,13 @@ module scalvo_model_tb #(
     vin = 0.0;
   endtask
 
+  // drive of the compression search at step k, multiplied up as a walk from 1 mv would
+  function automatic real grid(int k);
+    real amplitude = 1.0e-3;
+    for (int j = 0; j < k; j++) amplitude = amplitude * 1.05;
+    return amplitude;
+  endfunction
+
   // mean of vout with no input
   task automatic quiet_output(output real mean);
     int samples = int'(MEASURE_CYCLES / TONE_HZ / (STEP_NS * 1.0e-9));
@@ -75,6 +82,8 @@ module scalvo_model_tb #(
 
   initial begin
     real output_offset, reference, point_gain, linear, amplitude, fundamental, last_out, last_db, compression_db;
+    real below_db, below_out;
+    int below, step;
 
     // every later delay is a whole number of model steps, so the testbench never wakes at the same time
     // as the model, and simulators that order those events differently give the same tones
@@ -125,12 +134,32 @@ module scalvo_model_tb #(
       tone(1.0e-4, fundamental);
       linear = fundamental / 1.0e-4;
       if (!finite(linear) || linear <= 0.0) fail("no linear-signal tone");
-      amplitude = 1.0e-3;
+      // the first step of the 5 % grid from 1 mv that compresses by 1 db; compression only grows with
+      // the drive, so strides of eight steps find the stretch it lies in without changing the step
+      below = 0;
+      below_db = 0.0;
+      below_out = fundamental;
       compression_db = 0.0;
+      while (compression_db > -1.0 && grid(below + 8) < 1.0) begin
+        tone(grid(below + 8), fundamental);
+        compression_db = 20.0 * $log10(fundamental / grid(below + 8) / linear);
+        if (compression_db > -1.0) begin
+          below = below + 8;
+          below_db = compression_db;
+          below_out = fundamental;
+        end
+      end
+
+      // then one step at a time from the last stride that did not compress
+      step = below;
+      amplitude = grid(step);
+      compression_db = below_db;
+      fundamental = below_out;
       while (compression_db > -1.0 && amplitude < 1.0) begin
         last_db = compression_db;
         last_out = fundamental;
-        amplitude = amplitude * 1.05;
+        step = step + 1;
+        amplitude = grid(step);
         tone(amplitude, fundamental);
         compression_db = 20.0 * $log10(fundamental / amplitude / linear);
       end
