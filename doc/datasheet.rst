@@ -86,7 +86,7 @@ converter's two emitters and the PTAT loop's two OTA inputs are each tied togeth
 mirrors are tied to their outputs, and replicas preset vgc to its code-0 level and vgp near its
 cold level. The loops close when the window ends, and the replicas then draw no current. The
 code-0 tone rises at most 0.09 dB over its settled amplitude at tt and 3.18 dB at ss_cold (18.7 dB
-before the window was added), and is within 1 dB of it 3.09 us after the release at tt and 4.22 us
+before the window was added), and is within 1 dB of it 3.10 us after the release at tt and 4.22 us
 at ss_hot. Both figures miss their rows (1 dB and 2 us), which stay open in the tables above. At
 the hot corners vgp is held above its settled level in the window, and the PTAT loop takes about
 2 us to pull it in afterwards. These figures are from the ``chain`` bench in the run that the
@@ -103,8 +103,8 @@ Model
 -----
 
 ``model/scalvo_model.sv`` gives the gain in dB against the gain word, temperature and supply,
-with a single pole, an output offset and a tanh compression. It runs in Icarus Verilog 13 and
-Verilator 5. Its parameters come from block
+with a single pole, an output offset and a tanh compression. It runs in Icarus Verilog 12 and 13
+and in Verilator 5. Its parameters come from block
 simulations that the ``model`` bench makes at the corner it runs: the DAC bit currents, the
 converter's tail current against the DAC current, the core's gain against its tail current, and
 the gains of the input stage and the buffer, at the corner and at its two other temperatures and
@@ -126,18 +126,19 @@ part is a mismatch statistic. A system simulation should be run at both ends of 
 The model's compression comes from a tanh fitted to the DC transfer of the input stage and core.
 The ``model`` bench prints it beside the transistors' 1 dB compression at the same corner (code 63,
 10 MHz, differential output). With the drawn cells extracted, the model reads 758.2 mVpp against
-788.3 mVpp on transistors at tt, and 604.6 against 638.1 mVpp at ss_cold, so it compresses about
-4 to 5 % lower than the part. These figures come from ``signoff sim signoff/scalvo.toml model
---corner CORNER --samples 0`` at those two corners, not from the run that the tables name.
+788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold, so it compresses about
+4 to 5 % lower than the part. These figures come from the run that the tables name.
 
 Open rows
 ---------
 
-The change in gain range from -40 to 125 C under mismatch (mean + 3 sigma of 30 seeds, at most
-0.5 dB) is 0.65 dB at ss_cold and is not met. Without mismatch the change runs from +0.32 dB at
-ss_cold through +0.14 dB at tt to -0.25 dB at the ff corners, and the PTAT loop's offsets add about
-0.3 dB. Four attempts to centre it are recorded in the design notes. Every other row of the
-specification is met.
+Four rows are open in the run that the tables name. The change in gain range from -40 to 125 C
+under mismatch (mean + 3 sigma of 30 seeds, at most 0.5 dB) is 0.54 dB at ss_cold. Without
+mismatch the change runs from +0.32 dB at ss_cold through +0.14 dB at tt to -0.25 dB at the ff
+corners, and no sizing knob closes that spread. Five attempts are recorded in the design notes.
+The wake-up takes 4.22 us at ss_hot against 2 us, and the tone peaks 3.18 dB over its settled
+amplitude at ss_cold against 1 dB (Power-down and wake-up above). The 24 dB mode is not built,
+so its range row is not measured. Every other row is met.
 
 Changes from the BiCMOS original
 --------------------------------

@@ -236,8 +236,9 @@ probed, and the chain range moved from 13.86 to 13.77 dB at tt with no change of
 runs compare against a copy of the cells taken at the start.
 
 **Temperature bench ran at the corner's own temperature.** ngspice's ``reset`` restores the
-deck's temperature, so an ``option temp`` placed before it was lost. The option now follows each
-``reset``.
+deck's temperature, so an ``option temp`` placed before it was lost. The option then followed each
+``reset``. The temperature and drift benches now change the word with ``alter`` and have no
+``reset``, and ``option temp`` holds until the next one.
 
 **File names lost their code.** ngspice reads ``$code.dat`` as a variable named ``code.dat``.
 Data files carry no extension.
@@ -519,35 +520,249 @@ The rows stay in ``signoff/pending`` with these figures.
 Verification cost
 -----------------
 
-A whole ``.ci/run`` on a clean clone of commit 26b80d8, with both drawn cells simulated from their
-extraction in every row of ``signoff/scalvo.toml`` and the DRC, LVS, extraction, stability rows
-and layout fault of ``signoff/scalvo_core.toml``, took 6892 s of user and 144 s of system CPU time
-(about 115 CPU-minutes) and 15 minutes 44 seconds of wall time on 8 cores. It was not timed on
-2 cores, where the same CPU time would take about an hour. The earlier whole run on the schematic
-took about 20 CPU-minutes.
+A whole ``.ci/run`` on a clean clone of commit 08a8e6d took 6 minutes 11 seconds of wall time and
+2260 s of user and 147 s of system CPU time (40.1 CPU-minutes) on 8 cores. On the same machine a
+whole run of commit 55554c4, the design before the cost work, took 13 minutes 53 seconds and
+4391 s (73.2 CPU-minutes), so a run now costs 54.8 % of it. The budget was 37 % of 55554c4 on one
+machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here, and it is not met. A
+whole run of e5570a8, the same decks before the model testbench's faster compression search, took
+2311 s, so the figure moves by a few percent from run to run, and single benches moved by up to
+half between the two (the start-up bench took 46 s and then 67 s). The run was not timed on 2
+cores.
 
-The model bench and its fault added about 35 CPU-minutes. A whole ``.ci/run`` on a clean clone
-of commit 3588251 took 8826 s of user and 185 s of system CPU time (about 150 CPU-minutes) and
-23 minutes 31 seconds of wall time on 8 cores, of which the spec rows of ``signoff/scalvo.toml``
-took 1058 s of wall time and its two faults 306 s.
+The table gives each bench's time in the two runs from their run folders (``make run-costs``,
+``sweeps/run_costs.py``), as the span from the first file written in a run's folder to the last,
+under the full load of a whole run. "One run" is the run at tt, or for a bench that runs only with
+samples (marked \*) the mean of its runs. Faults are the reruns that each planted fault makes at
+the five corners. The main job is ``make chain``.
 
-The extraction made the transient benches about five times slower. With ``signoff sim`` one
-corner at a time at tt, compression took 247 s of CPU and chain 252 s, against 45 s and 36 to
-45 s on the schematic, so both now exceed the minute a bench was planned to take, and the whole
-run exceeds the planned 60 CPU-minutes. ``scalvo_core.toml`` alone takes under a minute of wall
-time, and one DRC, LVS and extraction pass of a drawn cell takes 14 to 18 s of CPU.
+.. list-table::
+   :header-rows: 1
 
-A whole ``.ci/run`` on a clean clone of commit 1d6b18a, which adds the main job (``make chain``)
-before the tests, the Verilator build of the model's testbench, the transistors' compression in
-the model bench and the wake window, took 41 minutes 40 seconds of wall time and 14336 s of user
-CPU time (about 240 CPU-minutes) on 8 cores, over the 30 minutes that a whole run is meant to
-stay within. The spec rows of ``signoff/scalvo.toml`` took 1507 s of wall time, its two faults
-603 s (the bit-2 fault reruns the model bench, compression included, at every corner), the main
-job about 3.5 minutes and the unit tests 100 s. A second whole run, of commit db55caa with only documents and a
-comment changed, took 33 minutes 33 seconds and 11708 s of user CPU time, with the spec rows at
-1250 s and the faults at 464 s, so the figure moves by about a fifth between runs of one design. Which bench adds the most was not measured bench
-by bench. This is not mended yet, and it is the first thing to take up before the 24 dB mode adds
-its rows.
+   * - Bench
+     - 55554c4, one run (s)
+     - runs
+     - sum (s)
+     - 08a8e6d, one run (s)
+     - runs
+     - sum (s)
+   * - ac
+     - 7.4
+     - 155
+     - 874
+     - 2.7
+     - 35
+     - 149
+   * - temperature
+     - 8.4
+     - 95
+     - 703
+     - 6.8
+     - 5
+     - 26
+   * - range
+     - —
+     - —
+     - —
+     - 2.5\*
+     - 150
+     - 369
+   * - drift
+     - —
+     - —
+     - —
+     - 3.6\*
+     - 90
+     - 324
+   * - offset
+     - 1.8\*
+     - 150
+     - 267
+     - 1.8\*
+     - 150
+     - 269
+   * - model
+     - 118.8
+     - 5
+     - 594
+     - 77.7
+     - 5
+     - 401
+   * - model_corner
+     - —
+     - —
+     - —
+     - 10.9
+     - 5
+     - 70
+   * - compression
+     - 99.6
+     - 5
+     - 490
+     - 18.0
+     - 5
+     - 127
+   * - chain
+     - 79.7
+     - 5
+     - 414
+     - 23.1
+     - 5
+     - 146
+   * - linearity
+     - 24.9
+     - 5
+     - 114
+     - 9.7
+     - 5
+     - 61
+   * - startup
+     - 13.0
+     - 5
+     - 62
+     - 14.6
+     - 5
+     - 67
+   * - cmfb_loop, converter_loop, ptat_loop
+     - 6.2 to 6.4
+     - 15
+     - 84
+     - 5.7 to 6.8
+     - 15
+     - 88
+   * - powerdown, noise, power
+     - 2.3 to 3.3
+     - 11
+     - 27
+     - 1.3 to 3.6
+     - 11
+     - 28
+   * - bit-2 fault
+     - 126.7 (model)
+     - 5
+     - 612
+     - 16.7 (model_corner)
+     - 5
+     - 77
+   * - top-bit fault (linearity)
+     - 18.1
+     - 5
+     - 97
+     - 11.9
+     - 5
+     - 64
+   * - ``scalvo_core.toml``, two loop benches
+     - 6.0 to 6.3
+     - 10
+     - 60
+     - 4.7
+     - 10
+     - 50
+   * - main job, chain and linearity
+     - 81.2, 17.7
+     - 2
+     - 99
+     - 20.6, 9.5
+     - 2
+     - 30
+   * - all benches
+     -
+     - 
+     - 4497
+     -
+     -
+     - 2345
+
+The rest of each run's CPU time went to the unit tests, the layout, extraction, DRC and LVS.
+
+**Operating points.** Every operating point that an ``op``, ``ac``, ``noise`` or ``tran`` analysis
+solves in the whole chain starts from the kit models' initial junction guesses, whatever the deck
+solved before it, and plain Newton from there fails within ngspice's 100 iterations at nearly every
+corner and code. ngspice then falls back to dynamic gmin stepping, and an operating point takes 300
+to 800 iterations, 0.4 to 1 s of one thread. The blocks feed one another forward, but each holds
+a self-biased loop (the PTAT loop, the converter's OTA, the core's CMFB with its bleeds and sinks
+on one node), and from the initial guess Newton's path through them is chaotic rather than held up
+at one node. The offset deck at the five corners and codes 63 and 0, ten operating points and 4908
+iterations in all, showed this:
+
+- With the iteration limit raised to 400, plain Newton converges in 105 to 293 iterations at tt,
+  ss_hot and ff_cold, and not at all at ss_cold and ff_hot.
+- A nodeset of every named node from the nominal solution at the same corner converges in 8 to 10
+  iterations in each of fifteen mismatch runs (five seeds at tt, ss_cold and ff_hot). A nodeset of
+  seventeen converter and core nodes taken at tt fails at the four other corners, and no subset
+  works at every corner even with each corner's own values: the gate lines alone suffice at
+  ff_hot, the gate lines and signal nets at ss_cold, and neither at tt.
+- Built up block by block, bias, PTAT source, DAC, converter and input stage converge directly in
+  57 to 92 iterations, and adding either the core or the buffer makes Newton fail.
+- Device bypass, other gmin factors, starting gmin stepping at once, other limits for each gmin
+  step, holding the wake timer and starting the PNPs off each made some operating points faster
+  and others slower (totals of 4528 to 10146 iterations for the ten), and source stepping and the
+  pseudo-transient start took 3.0 and 1.9 times the iterations on the temperature deck's six.
+
+A deck cannot tell its corner and benches share no results, so no nodeset holds at every corner,
+seed and code, and no solver setting was found that does. The cost is cut on the other side
+instead: each deck solves only the operating points that its figures need.
+
+**Resets.** ``alterparam`` with ``reset`` read and expanded the netlist again, about 0.8 s each time,
+before every code of the linearity, temperature, ac and loop benches and every amplitude of the
+compression bench. The gain word is now the one source ``vcode``, from which behavioural sources in
+``benches/code.spice`` make the six gate drives, so a deck changes the word with ``alter``. Each bit
+rounds the word before it divides, so a solver residue on the word's node cannot flip it. The
+compression amplitudes are altered in the sources' sin parameters, and the powerdown bench raises
+pd with ``alter``. The ac bench no longer resets to the word it already has, and it takes its
+headroom figures from the operating point that its code-63 sweep keeps (``option keepopinfo``)
+instead of from an ``op`` of their own. The model bench reads the tail current of each sweep point
+in the same way, five operating points fewer for each characterised point, and its parameter files
+are unchanged to every digit written. Apart from the model bench's transistor compression, which
+moved with the step below, every figure of these benches at tt and ss_cold equals that of 55554c4.
+
+**Rows with samples.** The gain range under mismatch (30 seeds at five corners) ran the whole ac
+bench, six operating points and two full sweeps, 150 times, and the range drift under mismatch
+(30 seeds at three corners) the whole temperature bench 90 times. The rows now read ``range``
+(codes 63 and 0 at 10 MHz, two operating points) and ``drift`` (codes 63 and 0 at -40 and 125 C,
+four). The ac bench keeps 30 seeds at ff_cold for the row on the cancel pair's loop gain under
+mismatch, a figure that the range samples used to give (review case D3), and offset was one
+operating point already. These rows are 1092 s of the 2345 s. Each run spends about 1.2 s reading
+and expanding the netlist before its first analysis, 0.13 s of it on the kit's library and the rest
+on the circuit's kit-cell instances, which no deck can shorten.
+
+**Transients.** The chain ran 9 us at a 0.5 ns step and the compression bench eleven amplitudes of
+500 ns at 0.25 ns. Both now take a 2 ns step, 50 points a period of the 10 MHz tone, which the
+one-period envelope of the wake-up and the three- and ten-period fundamentals need. Against the
+old steps, at tt and ss_cold respectively, the chain's range moved by +0.001 and -0.007 dB, the
+wake-up time by +0.002 and +0.0001 us, the wake-up peak by -0.0004 and -0.006 dB, and the 1 dB
+compression point by -0.1 and -1.0 mVpp. Their lengths stay, because the chain needs its code step
+at 7 us, after the slowest wake-up (4.2 us from the release at ss_hot) and ten settled periods,
+and the compression bench needs its first two periods for the high-pass to settle. The start-up
+bench ran 30 us for a figure that settles by 6.8 us at worst and takes its final value from the
+last fifth of the run. It now runs 20 us and gives the same settling time at tt, ss_cold, ss_hot
+and ff_hot.
+
+**Faults.** The bit-2 fault reran the model bench at five corners, 612 s, although its row reads
+only the model's 64 words at the corner. It now fails the row ``model_corner_monotonic`` on the
+bench ``model_corner`` (``benches/model.py corner``), which characterises the corner's own point
+and runs the model over the 64 words, with no neighbour points, no transistor chain and no
+compression. That costs 77 s as the fault and 70 s in the spec rows. Under the fault its smallest
+step is -0.220 to -0.238 dB at the five corners. The top-bit fault reruns the linearity bench,
+whose 16 codes its row reads, in 64 s against 97 s.
+
+**Model testbench.** The testbench found the 1 dB point by raising the drive 5 % at a time from
+1 mV, about 68 tones at tt and 7.1 s in Icarus. Compression only grows with the drive, so it now
+strides eight steps at a time and then steps singly from the last stride that did not compress.
+That lands on the same two steps of the same grid, and the 1 dB point is the same to nine decimals
+at tt, at 60 C and 1.7 V and at -40 C, in 1.9 s. The model's unit tests went from 67 to 25 s.
+
+**What is left.** The four rows with samples take 1092 s, the model bench 401 s (five characterised
+points of 13 to 22 operating points each, its chain at the 16 codes and its compression) and the
+transients 340 s. Reaching 37 % would take another 780 s. The sampled rows alone, at one netlist
+read and the fewest operating points their figures allow, are a quarter of the 55554c4 run, and
+with the other benches at their present cost the total stays near half of it. Only operating
+points several times cheaper than gmin stepping gives would close the gap, and none was found.
+
+Earlier whole runs, on other machines than the two above, took about 20 CPU-minutes on the
+schematic, 115 with both cells extracted (26b80d8), 150 with the model bench (3588251), and 240 and
+195 with the main job, the Verilator build, the transistors' compression and the wake window
+(1d6b18a and db55caa, 41 minutes 40 seconds and 33 minutes 33 seconds on 8 cores).
 
 Crossings
 ---------
@@ -609,8 +824,9 @@ file, split an echoed line, and the bench stopped at code 48 for want of a figur
 and standard error are kept apart and only standard output is parsed.
 
 **The characterisation took 2.5 minutes a point with reset between codes.** ``alterparam`` with
-``reset`` solves every operating point from nothing. The deck changes the code and the injected
-current with ``alter`` instead, so each operating point starts from the one before, and takes
+``reset`` reads and expands the netlist again before every operating point. The deck changes the
+code and the injected current with ``alter`` instead, so the netlist is read once (each operating
+point is still solved from the kit models' initial guesses, see Verification cost), and takes
 about 50 s at the corner and 25 s at each other point, with five sweep points. The whole bench
 took 3.3 CPU-minutes a corner with its chain run, against the three planned, before the transistors'
 compression was added to it.
@@ -649,6 +865,19 @@ a nanosecond and its tones read 0.025 % low. The testbench reads ``$realtime`` i
 first. It also starts half a model step late, so that it never wakes together with the model, and
 the model writes ``vout`` nonblocking. Icarus and Verilator now print the same compression to
 0.01 mVpp and the same 64 gains to the nine decimals written.
+
+**Icarus 12 stopped at the parameter file.** The distribution's Icarus 12.0, which ``.ci/run``
+installs where no Icarus is on the PATH, compiled the model, but its runtime stopped at once with
+"$fgets's first argument must be a reg", because the reader passed a ``string``. The reader now
+takes the file one character at a time with ``$fgetc`` and builds each line with ``$sformatf``,
+which Icarus 12, Icarus 13 and Verilator 5 all accept. The last line needs no newline. ``make test``
+builds the testbench in every Icarus on the machine (12.0 at ``/usr/bin`` and 13.0 at
+``/usr/local/bin`` here) and in Verilator, and the 64 gains of all three agree within 1e-6 dB.
+
+**The bit-2 fault reran the whole model bench.** A parameter file may hold the corner alone, and the
+model then serves that temperature and supply only and stops with a message anywhere else. The
+points 1 to 4 are all present or all absent. The bench ``model_corner`` writes such a file, so the
+fault's rerun characterises one point (Verification cost).
 
 **A comment stopped Verilator.** A comment that begins with the word verilator is read as a
 directive, and an unknown one is an error. No comment of the model begins with it.

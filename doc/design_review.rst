@@ -286,3 +286,124 @@ The 24 dB mode (W1 to W5) is not built yet, so its cases name the runs that will
      - Both modes to be measured in one run of each deck, with one ac and one chain deck timed
        first. Not built yet.
      - whole ``.ci/run``, timed, once built
+
+A fourth review cloned the design with the wake window and the drift sensitivity table, ran a
+whole ``.ci/run`` with an empty home folder, built the model's testbench with Verilator 5 and with
+the distribution's Icarus 12, timed one run of every bench at tt, and made three held-out runs: all
+64 codes at the five corners and at five points between them against the model, the bias current
+and the input common mode moved at three corners, and power-up with pd held low. It then read the
+plan of the wake-up, the range drift and the cost of a run, and added the cases F1 to F6 and V1 to
+V5. The wake-up and drift work (F2, F3, F5, V1 to V4) follows the cost work and is not built yet,
+so those cases name the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - A whole run took 33.6 and 41.7 minutes and 195 and 240 CPU-minutes on one 8-core machine,
+       so a 2-core machine of that speed would need 100 to 120 minutes, against CI's limit of 120.
+       The model bench and its bit-2 fault took 28 % of the CPU, the sampled ac, temperature and
+       offset decks 43 %, chain and compression 24 %, and every operating point started with
+       gmin stepping.
+     - high
+     - Each deck solves only the operating points that its figures need (the gain word and the
+       tone amplitude are altered in place, with no reset), the two sampled range rows read
+       short decks of their own, chain and compression run at a 2 ns step and start-up for
+       20 us, and the bit-2 fault reruns a model bench that characterises its corner alone.
+       Why Newton needs gmin stepping was traced, and no nodeset or solver setting mends it
+       across corners and seeds (design notes, Verification cost).
+     - whole ``.ci/run`` timed with ``/usr/bin/time`` against a run of 55554c4 on the same
+       machine, 54.8 % of it and over the 37 % budget (design notes, Verification cost);
+       ``make run-costs``
+   * - F2
+     - Both wake-up rows are missed, 4.22 us at ss_hot and 3.18 dB at ss_cold. The vgp preset
+       is a constant current, right only when cold, vgp carries about 40 pF from an OTA with an
+       8 uA tail (crossover near 160 kHz), and the cold kick takes vgp under its level before
+       the preset holds it.
+     - high
+     - The wake-up work that follows: a preset that follows the PTAT level, a tail raised after
+       the ties open, a window that ends on events with the timer as its longest, a kick that the
+       preset ends. Not built yet.
+     - ``chain`` (wakeup_time, wakeup_peak) at every corner
+   * - F3
+     - The range drift under mismatch is 0.543 dB at ss_cold against 0.5 dB. The nominal spread
+       (+0.32 to -0.25 dB) is centred, no sizing knob closes it, and the mismatch comes from
+       the exponent.
+     - medium
+     - The drift work that follows records the row as out of reach on the analysis of V4, with
+       its five attempts. Not done yet.
+     - ``drift`` with 30 seeds (range_drift_mismatch); ``make drift-sensitivity``
+   * - F4
+     - ``.ci/run`` installs the distribution's Icarus where none is on the PATH. That Icarus
+       (12.0) compiles the model, but its runtime stops at once because ``$fgets`` takes only a
+       ``reg``, so every model row and test fails on such a machine, as does a user's
+       testbench.
+     - medium
+     - The parameter reader takes the file one character at a time with ``$fgetc``, which
+       Icarus 12, Icarus 13 and Verilator 5 all accept.
+     - ``tests/test_model.py`` in ``make test``, which builds the testbench in every Icarus on
+       the machine and in Verilator and requires the same 64 gains
+   * - F5
+     - With pd low from power-up a wake window opens too, because the timer starts empty, and
+       the tone peaks 3.6 dB over its settled amplitude about 0.5 us after it closes at tt. The
+       design notes say that no window opens then.
+     - low
+     - The wake-up work that follows corrects the notes and prints the wake-up figures for
+       power-up with pd low. Not done yet.
+     - ``chain`` or a variant of it at every corner, once built
+   * - F6
+     - Held-out runs: the model agrees with all 64 transistor codes within 0.022 dB at the five
+       corners and 0.039 dB between them. With the bias current at ±10 % and the input common
+       mode at ±0.1 V every judged figure held, and Verilator 5 gives the same 64 gains as
+       Icarus 13.
+     - none
+     - None.
+     - —
+   * - V1
+     - A PTAT OTA tail raised inside the wake window does nothing or harm. The OTA's inputs and
+       mirror are tied there, so it has no loop gain, and the extra tail current is shared by the
+       tied loads and the units on vgp (about 1.18 uA a unit against 0.5 uA settled when doubled).
+     - high
+     - Any raised tail acts only after the ties open, and the PTAT loop's margin is shown at that
+       tail. Part of the wake-up work that follows.
+     - ``ptat_loop`` at the raised tail; ``chain``, once built
+   * - V2
+     - A window that ends on the PTAT branch current alone ends too early with a fast preset (the
+       kick sets vgp in about 0.4 us, before the emitters charge) or never with the present
+       preset at 125 C, where the held branch stays 1/1.3 under its level.
+     - high
+     - The window ends on the later of the branch current, vgc at its preset and a minimum time,
+       with the timer as its longest. Part of the wake-up work that follows.
+     - ``chain`` at every corner, once built
+   * - V3
+     - Matching bought with area slows the wake-up. The PTAT pair's gates are most of the node
+       that the window ties and charges, and the forcing unit is also the bleed unit, the itail
+       copy and the vgc replica, so lengthening it alone puts the bleeds at about 178 % of the
+       sink, and lengthening the family makes vgc 1.5 times slower to preset.
+     - high
+     - No area attempt on the drift, and any change to the PTAT pair or the forcing family
+       reruns the wake-up rows. Part of the drift work that follows.
+     - ``chain``; ``drift`` with 30 seeds
+   * - V4
+     - The drift arithmetic leaves no margin. Halving the variance of the four largest mismatch
+       terms gives 0.502 dB at ss_cold, quartering it 0.478 dB (0.500 dB by the table's own sum)
+       and perfect matching 0.467 dB, each within a 30-seed estimate's error of 0.5 dB. In the
+       24 dB mode the drift doubles to about 1.09 dB under mismatch against 1.0 dB.
+     - medium
+     - The 12 dB row stands out of reach with its records, and the 24 dB drift under mismatch is
+       printed from 30 seeds at ss_cold. Part of the drift work and of the 24 dB mode.
+     - ``drift`` with 30 seeds in both modes, once built
+   * - V5
+     - The 24 dB mode costs about 0.8 of a one-mode run, not 0.5, because every operating point
+       is solved again after wide changes and the benches with 24 dB rows carry about 85 % of the
+       CPU, so a 100 CPU-minute one-mode run would grow to about 180.
+     - medium
+     - A one-mode budget of 80 CPU-minutes where 55554c4 took 195 to 240, that is 37 % of
+       55554c4 on the same machine. Not met: the one-mode run costs 54.8 % of 55554c4.
+     - whole ``.ci/run`` timed (design notes, Verification cost)

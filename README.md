@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 1d6b18a. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 08a8e6d. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -41,44 +41,52 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | Change in gain range, -40 to 125 C | at most 0.5 dB | 0.32 dB | ss_cold | met |
 | Change in gain at code 32, -40 to 125 C | at most 2.5 dB | 0.79 dB | ss_cold | met |
 | Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 3.5 mV | ff_cold | met |
-| Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 629 mVpp | ss_cold | met |
+| Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 628 mVpp | ss_cold | met |
 | Power at code 63, 1.8 V, 27 C | at most 5 mW | 2.85 mW | tt | met |
 | Supply current with pd high, 125 C (stretch) | at most 10 uA | 7.9 uA | ff_cold at 125 C | met |
 | Input-referred noise, code 63, 10 MHz (stretch, .noise estimate) | at most 10 nV/rtHz | 8.2 nV/rtHz | ss_hot | met |
-| Whole chain in transient, range, typical | at least 12 dB | 13.69 dB | tt | met |
+| Whole chain in transient, range, typical | at least 12 dB | 13.70 dB | tt | met |
 | Whole chain in transient, range | at least 12 dB | 13.07 dB | ff_hot | met |
 | CMFB loop phase margin, codes 0 and 63 | at least 45 deg | 52.3 deg | ff_hot | met |
 | Converter loop phase margin, codes 0 and 63 | at least 45 deg | 68.2 deg | tt | met |
 | PTAT loop phase margin | at least 45 deg | 57.6 deg | ss_hot | met |
 | PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 6.8 us | ss_hot | met |
 | Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.78 dB | ff_hot | met |
+| Cancel pair loop gain, code 63, mean + 3 sigma of 30 seeds | at most 1 (latch) | 0.175 | ff_cold | met |
 | Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.54 dB | ss_cold | not met, pending |
-| Wake-up time, pd release to the code-0 tone within 1 dB | at most 2 us | 4.22 us (3.09 us at tt) | ss_hot | not met, pending |
+| Wake-up time, pd release to the code-0 tone within 1 dB | at most 2 us | 4.22 us (3.10 us at tt) | ss_hot | not met, pending |
 | Peak tone after the pd release over its settled amplitude | at most 1 dB | 3.18 dB (0.09 dB at tt) | ss_cold | not met, pending |
 | Wake-up time (stretch) | at most 1 us | 4.22 us | ss_hot | not met |
 | Model against transistors, 16 linearity codes (model) | at most 0.3 dB | 0.021 dB | ff_hot | met |
 | Deviation from the least-squares line, 64 codes (model) | at most 0.5 dB | 0.31 dB | ss_cold | met |
 | Smallest gain step, 64 codes (model) | at least 0 dB | 0.186 dB | ss_cold | met |
+| Smallest gain step, 64 codes, model from the corner alone | at least 0 dB | 0.186 dB | ss_cold | met |
 
-The rows under mismatch and the wake-up rows are the project's own. The three model rows compare
-the real-number model with its own transistor run (see Model below), and the datasheet,
-`doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt and code 63 the
-stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output buffer). The two
-stability rows of `scalvo_core.toml` give the same margins on the drawn cells. The same run
-printed figures without rows:
+The rows under mismatch, the cancel pair row, the wake-up rows and the last model row are the
+project's own. The three model rows compare the real-number model with its own transistor run
+(see Model below), the last one is the short bench that the planted bit-2 fault reruns, and the
+datasheet, `doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt and
+code 63 the stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output buffer).
+The two stability rows of `scalvo_core.toml` give the same margins on the drawn cells. The same
+run printed figures without rows:
 
 | Figure | Value | Where |
 |---|---|---|
 | Cancel pair loop gain, code 63, 30 seeds | 0.158 mean, 0.168 highest (latch at 1) | ff_cold |
-| Core differential output resistance over the load halves, code 63 | 1.027 at tt, 1.030 highest of the seeds | |
+| Core differential output resistance over the load halves, code 63 | 1.027 at tt, 1.025 highest of the 30 seeds | ff_cold |
 | Model 1 dB compression, code 63 | 758 mVpp at tt, 605 mVpp lowest | ss_cold |
-| Transistors' 1 dB compression in the model bench, code 63 | 788 mVpp at tt, 638 mVpp lowest | ss_cold |
+| Transistors' 1 dB compression in the model bench, code 63 | 788 mVpp at tt, 637 mVpp lowest | ss_cold |
 
 After a pd release a wake window of about 1.1 us ties the converter's and the PTAT loop's OTA
 inputs and mirrors and presets vgc and vgp, which took the burst from 18.7 dB to 3.2 dB at worst.
 The wake-up rows are still missed, and the design notes give the three attempts and the causes
 that remain. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
 (`make drift-sensitivity`).
+
+The whole `.ci/run` of 08a8e6d took 6 minutes 11 seconds of wall time and 2406 s of user and
+system CPU time (40.1 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
+CPU-minutes) for commit 55554c4 on the same machine, that is 54.8 % of it and over the 37 % that
+the plan budgets. The cost of each bench is in the design notes (Verification cost).
 
 ## Layout
 
@@ -109,8 +117,9 @@ against its tail current, and the fixed stages), and the bench `model` of
 corner it runs, writes them to `model.params` in its run folder, runs the model over all 64 words
 in Icarus and compares it with its own transistor run at the 16 linearity codes. The testbench
 `model/scalvo_model_tb.sv` checks every word for a finite gain and fails on an unreadable
-parameter file. It builds in Icarus Verilog and in Verilator 5, and `make test` runs it in both on
-one parameter file and requires the same 64 gains within 1e-6 dB:
+parameter file. It builds in Icarus Verilog 12 and 13 and in Verilator 5, and `make test` runs it
+in every Icarus that the machine has and in Verilator on one parameter file and requires the same
+64 gains within 1e-6 dB:
 
     iverilog -g2012 -o build/model.vvp model/scalvo_model.sv model/scalvo_model_tb.sv
     vvp -n build/model.vvp +parameters=FILE +gains=OUT +temp=27 +vdd=1.8 +compression=yes
@@ -120,6 +129,12 @@ one parameter file and requires the same 64 gains within 1e-6 dB:
     build/verilator/Vscalvo_model_tb +parameters=FILE +gains=OUT
 
 `+temp`, `+vdd` and `+compression` may be left out.
+
+A parameter file holds the corner (point 0) and its four neighbours in temperature and supply
+(points 1 to 4), or the corner alone. With the corner alone the model serves that temperature and
+supply only and stops anywhere else. The bench `model_corner` (`benches/model.py corner`)
+characterises its corner alone and prints the model's 64-word figures. It is the short bench that
+the planted bit-2 fault reruns.
 
 The output offset is the module parameter `OFFSET_V`, in volts, which the user sets and which is 0
 unless given. Its range is the datasheet's bound on the differential output offset, -15 to +15 mV,
@@ -132,9 +147,9 @@ The model bench also prints the transistors' 1 dB compression at its own corner,
 `compression` bench measures it (code 63, 10 MHz, differential output) but at a reference and three
 amplitudes around the model's 1 dB point, with two more when those do not straddle it. It prints
 `model_p1db_mvpp`, `transistor_p1db_mvpp` and their difference `p1db_difference_mvpp`, which no row
-judges. With the drawn cells extracted (`signoff sim signoff/scalvo.toml model --corner CORNER
---samples 0` on this version of the bench) the model reads 758.2 mVpp against 788.3 mVpp on
-transistors at tt, and 604.6 against 638.1 mVpp at ss_cold. The datasheet is `doc/datasheet.rst`.
+judges. In the whole run of 08a8e6d, with the drawn cells extracted, the model reads 758.2 mVpp
+against 788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold. The datasheet is
+`doc/datasheet.rst`.
 
 ## Commands
 
@@ -159,7 +174,8 @@ drift-sensitivity`, the runs at the crossings of process, supply, temperature an
 crossings`, and the model over temperature and supply at each corner's parameters `make
 model-records`. Their tables are committed in `sweeps/`. `make plots` draws the datasheet's
 curves from a transistor run at tt (it installs matplotlib in a virtual environment under
-`build/`), and `make layout-png` the layout pictures.
+`build/`), `make layout-png` the layout pictures, and `make run-costs` the time of each bench in
+the whole run that `make chain` and `make test` leave under `build/signoff/`.
 
 ## Sign-off
 
@@ -171,8 +187,8 @@ specification, with the two drawn cells simulated from their extraction, and
 `signoff/scalvo_core.toml` holds the drawn cells' own checks and stability rows. Rows that are
 not met yet, and parts not built yet, are listed in `signoff/pending`, which `make test` prints.
 
-It also needs ngspice (version 45 was used), Icarus Verilog (version 13) and Verilator 5 (version
-5.046 was used) for the model, Magic, Netgen and KLayout for the sign-off's layout checks, the
+It also needs ngspice (version 45 was used), Icarus Verilog (versions 12.0 and 13.0 were used) and
+Verilator 5 (version 5.046 was used) for the model, Magic, Netgen and KLayout for the sign-off's layout checks, the
 SKY130 kit under `$PDK_ROOT` (`sky130A`), Python 3 and GNU make, and a Python with the klayout
 module (`$PYTHON_EXE`) for the layout scripts.
 
@@ -184,6 +200,6 @@ module (`$PYTHON_EXE`) for the layout scripts.
 | `benches/` | ngspice benches of the sign-off rows, their fixture, the probed copy of the top cell for the loop benches, and `measure.py` for figures computed from the benches' data files |
 | `layout/` | the klayout.db scripts of the two drawn cells, their shared device primitives and the renderer |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | the device table, core gain, core currents, drift sensitivity and crossings runs and their committed results |
-| `tests/` | tests of `measure.py`, `core_currents.py`, `drift_sensitivity.py` and the probed top cell, their cases, and the planted faults |
+| `sweeps/` | the device table, core gain, core currents, drift sensitivity and crossings runs and their committed results, and `run_costs.py` for the cost of a whole run |
+| `tests/` | tests of `measure.py`, `model.py`, the model's testbench, `core_currents.py`, `drift_sensitivity.py`, `run_costs.py`, the datasheet generators and the probed top cell, their cases, and the planted faults |
 | `doc/` | the design review table, the design notes and the pictures of the drawn cells |
