@@ -201,5 +201,5 @@ module (`$PYTHON_EXE`) for the layout scripts.
 | `layout/` | the klayout.db scripts of the two drawn cells, their shared device primitives and the renderer |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `sweeps/` | the device table, core gain, core currents, drift sensitivity and crossings runs and their committed results, and `run_costs.py` for the cost of a whole run |
-| `tests/` | tests of `measure.py`, `model.py`, the model's testbench, `core_currents.py`, `drift_sensitivity.py`, `run_costs.py`, the datasheet generators and the probed top cell, their cases, and the planted faults |
+| `tests/` | tests of `measure.py`, `model.py`, the model's testbench, the bench fixture's gain word, `core_currents.py`, `drift_sensitivity.py`, `run_costs.py`, the datasheet generators and the probed top cell, their cases, and the planted faults |
 | `doc/` | the design review table, the design notes and the pictures of the drawn cells |
