@@ -73,16 +73,17 @@ module scalvo_model #(
   // a file that holds the corner alone serves its own temperature and supply only
   function automatic real word_gain_db(logic [5:0] word, real t, real v);
     real g0 = point_gain_db(0, word);
-    real wt1 = lagrange(t, point_temp_c[0], point_temp_c[1], point_temp_c[2]);
-    real wt2 = lagrange(t, point_temp_c[0], point_temp_c[2], point_temp_c[1]);
-    real wv3 = lagrange(v, point_vdd_v[0], point_vdd_v[3], point_vdd_v[4]);
-    real wv4 = lagrange(v, point_vdd_v[0], point_vdd_v[4], point_vdd_v[3]);
+    real wt1, wt2, wv3, wv4;
     if (!spans) begin
       if (t != point_temp_c[0] || v != point_vdd_v[0])
         $fatal(1, "model: the parameter file holds its corner alone, %g C and %g V, not %g C and %g V",
                point_temp_c[0], point_vdd_v[0], t, v);
       return g0;
     end
+    wt1 = lagrange(t, point_temp_c[0], point_temp_c[1], point_temp_c[2]);
+    wt2 = lagrange(t, point_temp_c[0], point_temp_c[2], point_temp_c[1]);
+    wv3 = lagrange(v, point_vdd_v[0], point_vdd_v[3], point_vdd_v[4]);
+    wv4 = lagrange(v, point_vdd_v[0], point_vdd_v[4], point_vdd_v[3]);
     return g0 + wt1 * (point_gain_db(1, word) - g0) + wt2 * (point_gain_db(2, word) - g0)
               + wv3 * (point_gain_db(3, word) - g0) + wv4 * (point_gain_db(4, word) - g0);
   endfunction
