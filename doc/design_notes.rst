@@ -520,15 +520,15 @@ The rows stay in ``signoff/pending`` with these figures.
 Verification cost
 -----------------
 
-A whole ``.ci/run`` on a clean clone of commit 08a8e6d took 6 minutes 11 seconds of wall time and
-2260 s of user and 147 s of system CPU time (40.1 CPU-minutes) on 8 cores. On the same machine a
+A whole ``.ci/run`` on a clean clone of commit ac70a33 took 5 minutes 50 seconds of wall time and
+2093 s of user and 139 s of system CPU time (37.2 CPU-minutes) on 8 cores. On the same machine a
 whole run of commit 55554c4, the design before the cost work, took 13 minutes 53 seconds and
-4391 s (73.2 CPU-minutes), so a run now costs 54.8 % of it. The budget was 37 % of 55554c4 on one
-machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here, and it is not met. A
-whole run of e5570a8, the same decks before the model testbench's faster compression search, took
-2311 s, so the figure moves by a few percent from run to run, and single benches moved by up to
-half between the two (the start-up bench took 46 s and then 67 s). The run was not timed on 2
-cores.
+4391 s (73.2 CPU-minutes), so a run now costs 50.8 % of it. The budget was 37 % of 55554c4 on one
+machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here, and it is not met.
+Three earlier whole runs on the way, of e5570a8, 08a8e6d and 67aae3c, took 2311, 2406 and 2248 s
+(50.8 to 54.8 % over the four) with the same figures in every row, and single benches moved by
+up to half between runs (the start-up bench took 46 s in one and 67 s in another). The run was
+not timed on 2 cores.
 
 The table gives each bench's time in the two runs from their run folders (``make run-costs``,
 ``sweeps/run_costs.py``), as the span from the first file written in a run's folder to the last,
@@ -543,126 +543,126 @@ the five corners. The main job is ``make chain``.
      - 55554c4, one run (s)
      - runs
      - sum (s)
-     - 08a8e6d, one run (s)
+     - ac70a33, one run (s)
      - runs
      - sum (s)
    * - ac
      - 7.4
      - 155
      - 874
-     - 2.7
+     - 2.4
      - 35
-     - 149
+     - 145
    * - temperature
      - 8.4
      - 95
      - 703
-     - 6.8
+     - 6.1
      - 5
-     - 26
+     - 25
    * - range
      - —
      - —
      - —
-     - 2.5\*
+     - 2.3\*
      - 150
-     - 369
+     - 351
    * - drift
      - —
      - —
      - —
-     - 3.6\*
+     - 3.4\*
      - 90
-     - 324
+     - 309
    * - offset
      - 1.8\*
      - 150
      - 267
-     - 1.8\*
+     - 1.7\*
      - 150
-     - 269
+     - 251
    * - model
      - 118.8
      - 5
      - 594
-     - 77.7
+     - 69.2
      - 5
-     - 401
+     - 367
    * - model_corner
      - —
      - —
      - —
-     - 10.9
+     - 11.0
      - 5
-     - 70
+     - 71
    * - compression
      - 99.6
      - 5
      - 490
-     - 18.0
+     - 18.1
      - 5
-     - 127
+     - 120
    * - chain
      - 79.7
      - 5
      - 414
-     - 23.1
+     - 25.3
      - 5
-     - 146
+     - 115
    * - linearity
      - 24.9
      - 5
      - 114
-     - 9.7
+     - 10.0
      - 5
-     - 61
+     - 59
    * - startup
      - 13.0
      - 5
      - 62
-     - 14.6
+     - 10.4
      - 5
-     - 67
+     - 48
    * - cmfb_loop, converter_loop, ptat_loop
      - 6.2 to 6.4
      - 15
      - 84
-     - 5.7 to 6.8
+     - 4.5 to 5.2
      - 15
-     - 88
+     - 73
    * - powerdown, noise, power
      - 2.3 to 3.3
      - 11
      - 27
-     - 1.3 to 3.6
+     - 1.8 to 2.7
      - 11
      - 28
    * - bit-2 fault
      - 126.7 (model)
      - 5
      - 612
-     - 16.7 (model_corner)
+     - 15.3 (model_corner)
      - 5
-     - 77
+     - 72
    * - top-bit fault (linearity)
      - 18.1
      - 5
      - 97
-     - 11.9
+     - 10.9
      - 5
-     - 64
+     - 59
    * - ``scalvo_core.toml``, two loop benches
      - 6.0 to 6.3
      - 10
      - 60
      - 4.7
      - 10
-     - 50
+     - 49
    * - main job, chain and linearity
      - 81.2, 17.7
      - 2
      - 99
-     - 20.6, 9.5
+     - 20.3, 9.6
      - 2
      - 30
    * - all benches
@@ -671,7 +671,7 @@ the five corners. The main job is ``make chain``.
      - 4497
      -
      -
-     - 2345
+     - 2169
 
 The rest of each run's CPU time went to the unit tests, the layout, extraction, DRC and LVS.
 
@@ -722,7 +722,7 @@ bench, six operating points and two full sweeps, 150 times, and the range drift 
 (codes 63 and 0 at 10 MHz, two operating points) and ``drift`` (codes 63 and 0 at -40 and 125 C,
 four). The ac bench keeps 30 seeds at ff_cold for the row on the cancel pair's loop gain under
 mismatch, a figure that the range samples used to give (review case D3), and offset was one
-operating point already. These rows are 1092 s of the 2345 s. Each run spends about 1.2 s reading
+operating point already. These rows are 1038 s of the 2169 s. Each run spends about 1.2 s reading
 and expanding the netlist before its first analysis, 0.13 s of it on the kit's library and the rest
 on the circuit's kit-cell instances, which no deck can shorten.
 
@@ -742,9 +742,9 @@ and ff_hot.
 only the model's 64 words at the corner. It now fails the row ``model_corner_monotonic`` on the
 bench ``model_corner`` (``benches/model.py corner``), which characterises the corner's own point
 and runs the model over the 64 words, with no neighbour points, no transistor chain and no
-compression. That costs 77 s as the fault and 70 s in the spec rows. Under the fault its smallest
+compression. That costs 72 s as the fault and 71 s in the spec rows. Under the fault its smallest
 step is -0.220 to -0.238 dB at the five corners. The top-bit fault reruns the linearity bench,
-whose 16 codes its row reads, in 64 s against 97 s.
+whose 16 codes its row reads, in 59 s against 97 s.
 
 **Model testbench.** The testbench found the 1 dB point by raising the drive 5 % at a time from
 1 mV, about 68 tones at tt and 7.1 s in Icarus. Compression only grows with the drive, so it now
@@ -752,10 +752,10 @@ strides eight steps at a time and then steps singly from the last stride that di
 That lands on the same two steps of the same grid, and the 1 dB point is the same to nine decimals
 at tt, at 60 C and 1.7 V and at -40 C, in 1.9 s. The model's unit tests went from 67 to 25 s.
 
-**What is left.** The four rows with samples take 1092 s, the model bench 401 s (five characterised
+**What is left.** The four rows with samples take 1038 s, the model bench 367 s (five characterised
 points of 13 to 22 operating points each, its chain at the 16 codes and its compression) and the
-transients 340 s. Reaching 37 % would take another 780 s. The sampled rows alone, at one netlist
-read and the fewest operating points their figures allow, are a quarter of the 55554c4 run, and
+transients 282 s. Reaching 37 % would take another 600 s. The sampled rows alone, at one netlist
+read and the fewest operating points their figures allow, are almost a quarter of the 55554c4 run, and
 with the other benches at their present cost the total stays near half of it. Only operating
 points several times cheaper than gmin stepping gives would close the gap, and none was found.
 

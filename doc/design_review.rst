@@ -319,7 +319,7 @@ so those cases name the runs that will cover them.
        Why Newton needs gmin stepping was traced, and no nodeset or solver setting mends it
        across corners and seeds (design notes, Verification cost).
      - whole ``.ci/run`` timed with ``/usr/bin/time`` against a run of 55554c4 on the same
-       machine, 54.8 % of it and over the 37 % budget (design notes, Verification cost);
+       machine, 50.8 % of it and over the 37 % budget (design notes, Verification cost);
        ``make run-costs``
    * - F2
      - Both wake-up rows are missed, 4.22 us at ss_hot and 3.18 dB at ss_cold. The vgp preset
@@ -405,5 +405,5 @@ so those cases name the runs that will cover them.
        CPU, so a 100 CPU-minute one-mode run would grow to about 180.
      - medium
      - A one-mode budget of 80 CPU-minutes where 55554c4 took 195 to 240, that is 37 % of
-       55554c4 on the same machine. Not met: the one-mode run costs 54.8 % of 55554c4.
+       55554c4 on the same machine. Not met: the one-mode run costs 50.8 % of 55554c4.
      - whole ``.ci/run`` timed (design notes, Verification cost)

@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 08a8e6d. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit ac70a33. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -83,9 +83,9 @@ The wake-up rows are still missed, and the design notes give the three attempts 
 that remain. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
 (`make drift-sensitivity`).
 
-The whole `.ci/run` of 08a8e6d took 6 minutes 11 seconds of wall time and 2406 s of user and
-system CPU time (40.1 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
-CPU-minutes) for commit 55554c4 on the same machine, that is 54.8 % of it and over the 37 % that
+The whole `.ci/run` of ac70a33 took 5 minutes 50 seconds of wall time and 2232 s of user and
+system CPU time (37.2 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
+CPU-minutes) for commit 55554c4 on the same machine, that is 50.8 % of it and over the 37 % that
 the plan budgets. The cost of each bench is in the design notes (Verification cost).
 
 ## Layout
@@ -147,7 +147,7 @@ The model bench also prints the transistors' 1 dB compression at its own corner,
 `compression` bench measures it (code 63, 10 MHz, differential output) but at a reference and three
 amplitudes around the model's 1 dB point, with two more when those do not straddle it. It prints
 `model_p1db_mvpp`, `transistor_p1db_mvpp` and their difference `p1db_difference_mvpp`, which no row
-judges. In the whole run of 08a8e6d, with the drawn cells extracted, the model reads 758.2 mVpp
+judges. In the whole run of ac70a33, with the drawn cells extracted, the model reads 758.2 mVpp
 against 788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold. The datasheet is
 `doc/datasheet.rst`.
 
