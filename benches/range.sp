@@ -5,7 +5,7 @@ scalvo gain range at 10 mhz, codes 63 and 0
 .include $ROOT/benches/source_ac.spice
 Vdd vdd 0 {vdd}
 
-* the two operating points that the range needs, for the rows with samples
+* the two operating points that the range needs, for the row with samples
 .control
 set num_threads=1
 ac lin 1 10e6 10e6
