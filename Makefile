@@ -85,14 +85,15 @@ sweeps/crossings.txt: $(CROSSING_BENCHES:%=build/crossings/%.txt)
 	@for bench in $(CROSSING_BENCHES); do echo "" >> $@.tmp; echo "$$bench:" >> $@.tmp; sed 's/^/    /' build/crossings/$$bench.txt >> $@.tmp; done
 	@mv $@.tmp $@
 
-# each corner's parameters come from the model bench, whose runs at the five corners share one folder
+# each corner's parameters come from the model bench with the corner's neighbours (sweeps/model_grid.toml),
+# whose runs at the five corners share one folder
 model-records: sweeps/model_records.txt
 
-sweeps/model_records.txt: sweeps/model_records.py benches/model.py model/scalvo_model.sv model/scalvo_model_tb.sv layout
+sweeps/model_records.txt: sweeps/model_records.py sweeps/model_grid.toml benches/model.py model/scalvo_model.sv model/scalvo_model_tb.sv layout
 	@mkdir -p build/model
-	signoff sim signoff/scalvo.toml model --samples 0 -j 5 > build/model/records.log 2>&1 || { tail -20 build/model/records.log; exit 1; }
+	signoff sim sweeps/model_grid.toml model --samples 0 -j 5 > build/model/records.log 2>&1 || { tail -20 build/model/records.log; exit 1; }
 	@test "$$(grep -c -E '^model (tt|ss_cold|ss_hot|ff_cold|ff_hot): agreement_db=' build/model/records.log)" = 5 || { echo "the model bench printed no figures at some corner" >&2; exit 1; }
-	python3 sweeps/model_records.py build/signoff/scalvo.sim.model/spec/model > $@.tmp
+	python3 sweeps/model_records.py build/signoff/model_grid.sim.model/spec/model > $@.tmp
 	@mv $@.tmp $@
 
 # the tables of the datasheet, from the run that make test leaves; RUN names it

@@ -536,10 +536,13 @@ def model_gains(folder, build, parameters, temp=None, vdd=None, compression=Fals
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    if argv not in ([], ["corner"]):
-        print("model: usage: model.py [corner]", file=sys.stderr)
+    if argv not in ([], ["corner"], ["grid"]):
+        print("model: usage: model.py [corner | grid]", file=sys.stderr)
         return 2
-    corner_alone = argv == ["corner"]
+    # corner: the model from the corner's own point alone, with no transistor chain or compression;
+    # grid: the corner and its four neighbours, which only make model-records reads
+    model_only = argv == ["corner"]
+    with_neighbours = argv == ["grid"]
     try:
         folder = os.environ["SIGNOFF_DIR"]
         header = os.environ["SIGNOFF_HEADER"]
@@ -562,16 +565,17 @@ def main(argv=None):
         with open(top, "w") as handle:
             handle.write(text)
 
-        # with corner, the corner's own point only: the model then serves that temperature and supply alone
+        # without grid, the corner's own point only: the model then serves that temperature and supply
+        # alone, which is all that the bench's figures read
         all_parameters = []
-        for index, (t, v) in enumerate(points(temp, vdd)[:1] if corner_alone else points(temp, vdd)):
+        for index, (t, v) in enumerate(points(temp, vdd) if with_neighbours else points(temp, vdd)[:1]):
             output = spice(folder, f"characterise_{index}", characterise_deck(header, netlist, top, t, v, index == 0))
             data = parse_characterisation(output, index == 0, t, v)
             all_parameters.append(point_parameters(data, t, v, index == 0))
         parameters = os.path.join(folder, "model.params")
         with open(parameters, "w") as handle:
             handle.write(parameter_text(corner, all_parameters))
-        if corner_alone:
+        if model_only:
             gains, _ = model_gains(folder, compile_model(folder), parameters)
             figures = {**model_figures(gains), "model_gain0_db": gains[0], "model_gain63_db": gains[63]}
             for name, value in figures.items():

@@ -44,8 +44,8 @@ def main(argv):
         return 2
     runs = os.path.abspath(argv[1])
     lines = [
-        "Made by make model-records (sweeps/model_records.py) from the model.params that `signoff sim signoff/scalvo.toml "
-        "model --samples 0` wrote at each corner, with exponential_converter and gain_core from their extraction. Each "
+        "Made by make model-records (sweeps/model_records.py) from the model.params that `signoff sim sweeps/model_grid.toml "
+        "model --samples 0` (benches/model.py grid, the corner and its four neighbours) wrote at each corner, with exponential_converter and gain_core from their extraction. Each "
         f"corner's model runs at {TEMPERATURES[0]} to {TEMPERATURES[-1]} C in steps of 15 C and at each supply. Range is "
         "code 63 less code 0, slope and deviation come from the least-squares line over the 64 codes, in dB.",
         "",
