@@ -320,8 +320,14 @@ def bench_compression(folder):
         inputs.append(fundamental(time, emf, TONE_HZ, start, stop))
         outputs.append(fundamental(time, out, TONE_HZ, start, stop))
         index += 1
-    if index < 6:
-        raise MeasureError(f"{index} amplitude steps found, six or more expected")
+    # the deck stops after the first amplitude that compresses by 1 dB, so the count varies; a gap in
+    # the numbering is a lost file, and too few amplitudes to reach 1 dB fail in one_db_point
+    if index < 3:
+        raise MeasureError(f"{index} amplitude steps found, three or more expected")
+    stray = [name for name in os.listdir(folder)
+             if name.startswith("compression_") and name[12:].isdigit() and int(name[12:]) > index]
+    if stray:
+        raise MeasureError(f"compression_{index} is missing but {sorted(stray)[0]} is there")
     if any(b <= a for a, b in zip(inputs, inputs[1:])):
         raise MeasureError("source amplitudes do not rise step by step")
     out_1db = one_db_point(inputs, outputs)

@@ -107,8 +107,9 @@ with a single pole, an output offset and a tanh compression. It runs in Icarus V
 and in Verilator 5. Its parameters come from block
 simulations that the ``model`` bench makes at the corner it runs: the DAC bit currents, the
 converter's tail current against the DAC current, the core's gain against its tail current, and
-the gains of the input stage and the buffer, at the corner and at its two other temperatures and
-supplies. It agrees with a transistor run at the 16 linearity codes within 0.021 dB at every
+the gains of the input stage and the buffer. The sign-off characterises the corner alone, where it
+judges the model; ``make model-records`` adds the corner's two other temperatures and supplies, so
+that the model serves between them. It agrees with a transistor run at the 16 linearity codes within 0.021 dB at every
 corner (table above).
 
 ``make model-records`` runs the model from -40 to 125 C in steps of 15 C at 1.62, 1.8 and 1.98 V

@@ -799,8 +799,10 @@ dac_out, so that R_dac carries the swept current and the lift carries the whole 
 the chain. A 0 V probe in itail gives the tail current. The converter law is ln(itail) quadratic
 in the DAC current counted in LSBs, and the core law is its gain at 10 MHz cubic in ln(itail). The
 input stage and the buffer are each one figure in dB. Pole and the core's limit come from the top
-of the sweep. The corner and its two other temperatures and two other supplies are each
-characterised this way. The model blends the five gain curves by quadratic interpolation along
+of the sweep. Under ``make model-records`` the corner and its two other temperatures and two other
+supplies are each characterised this way; the sign-off's bench characterises the corner alone,
+because its figures read the model only at the corner, where the other points carry no weight
+(see Verification cost). The model blends the five gain curves by quadratic interpolation along
 each axis, so it is exact at the characterised points and has no term for temperature and supply
 acting together. The output offset is not characterised. It is the module parameter ``OFFSET_V``,
 which the user sets within the datasheet's bound of 15 mV and which is 0 unless given, because the

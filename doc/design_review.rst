@@ -338,7 +338,7 @@ so those cases name the runs that will cover them.
      - medium
      - The drift work that follows records the row as out of reach on the analysis of V4, with
        its five attempts. Not done yet.
-     - ``drift`` with 30 seeds (range_drift_mismatch); ``make drift-sensitivity``
+     - ``offset`` with 30 seeds (range_drift_mismatch); ``make drift-sensitivity``
    * - F4
      - ``.ci/run`` installs the distribution's Icarus where none is on the PATH. That Icarus
        (12.0) compiles the model, but its runtime stops at once because ``$fgets`` takes only a
@@ -389,7 +389,7 @@ so those cases name the runs that will cover them.
      - high
      - No area attempt on the drift, and any change to the PTAT pair or the forcing family
        reruns the wake-up rows. Part of the drift work that follows.
-     - ``chain``; ``drift`` with 30 seeds
+     - ``chain``; ``offset`` with 30 seeds (range_drift_mismatch)
    * - V4
      - The drift arithmetic leaves no margin. Halving the variance of the four largest mismatch
        terms gives 0.502 dB at ss_cold, quartering it 0.478 dB (0.500 dB by the table's own sum)
@@ -398,7 +398,7 @@ so those cases name the runs that will cover them.
      - medium
      - The 12 dB row stands out of reach with its records, and the 24 dB drift under mismatch is
        printed from 30 seeds at ss_cold. Part of the drift work and of the 24 dB mode.
-     - ``drift`` with 30 seeds in both modes, once built
+     - ``offset`` with 30 seeds in both modes, once built
    * - V5
      - The 24 dB mode costs about 0.8 of a one-mode run, not 0.5, because every operating point
        is solved again after wide changes and the benches with 24 dB rows carry about 85 % of the

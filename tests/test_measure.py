@@ -332,7 +332,18 @@ class SignalTest(Folder):
         expected = 2000 * gain * knee * math.sqrt(10 ** 0.1 - 1) * 10 ** (-1 / 20)
         self.assertAlmostEqual(figures["p1db_mvpp"] / expected, 1, delta=0.02)
         self.assertAlmostEqual(figures["small_signal_gain_db"], 20, delta=0.1)
-        os.remove(os.path.join(self.folder, "compression_3"))
+        # the deck stops after the first amplitude past 1 dB: the same point from those files alone
+        drops = [20 * math.log10(math.sqrt(1 + (0.004 * 1.4 ** k / knee) ** 2)) for k in range(12)]
+        first = next(k for k, drop in enumerate(drops) if drop - drops[0] >= 1)
+        for index in range(first + 1, 12):
+            os.rename(os.path.join(self.folder, f"compression_{index}"), os.path.join(self.folder, f"kept_{index}"))
+        self.assertEqual(measure.bench_compression(self.folder)["p1db_mvpp"], figures["p1db_mvpp"])
+        os.remove(os.path.join(self.folder, f"compression_{first}"))
+        with self.assertRaises(measure.MeasureError):
+            measure.bench_compression(self.folder)
+        for index in range(first, 12):
+            if index > first:
+                os.rename(os.path.join(self.folder, f"kept_{index}"), os.path.join(self.folder, f"compression_{index}"))
         with self.assertRaises(measure.MeasureError):
             measure.bench_compression(self.folder)
 

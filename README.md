@@ -132,9 +132,13 @@ in every Icarus that the machine has and in Verilator on one parameter file and 
 
 A parameter file holds the corner (point 0) and its four neighbours in temperature and supply
 (points 1 to 4), or the corner alone. With the corner alone the model serves that temperature and
-supply only and stops anywhere else. The bench `model_corner` (`benches/model.py corner`)
-characterises its corner alone and prints the model's 64-word figures. It is the short bench that
-the planted bit-2 fault reruns.
+supply only and stops anywhere else. The sign-off's `model` bench judges the model at its corner,
+where the neighbours carry no weight, so it characterises the corner alone. `make model-records`
+runs the same bench with the neighbours (`sweeps/model_grid.toml`, `benches/model.py grid`), and
+its parameter files in `build/signoff/model_grid.sim.model/spec/model/CORNER/model.params` serve
+the model from -40 to 125 C and 1.62 to 1.98 V. The bench `model_corner` (`benches/model.py
+corner`) characterises its corner alone and prints the model's 64-word figures, with no transistor
+chain or compression. It is the short bench that the planted bit-2 fault reruns.
 
 The output offset is the module parameter `OFFSET_V`, in volts, which the user sets and which is 0
 unless given. Its range is the datasheet's bound on the differential output offset, -15 to +15 mV,
