@@ -158,7 +158,7 @@ ff_hot. Block decks now use the same setting.
 
 **Cancel pair margin shown by no figure.** The loop gain near 0.2 that keeps the cancel pair from
 latching was a hand estimate, and device probes are lost once the core comes from an extracted
-layout. The ac bench drives a 1 uA differential current at 1 MHz into core_outp and core_outn, then
+layout. The cancel bench (part of the ac bench until 2d5d440) drives a 1 uA differential current at 1 MHz into core_outp and core_outn, then
 one into the two cancel taps, and solves the half circuit for the load half, the output
 conductance of pair and bleeds, and the cancel transconductance, from node voltages alone, so it
 runs on the extracted core too. It prints ``core_load_kohm``, ``core_rout_ratio`` (differential output resistance over the two load
@@ -520,21 +520,21 @@ The rows stay in ``signoff/pending`` with these figures.
 Verification cost
 -----------------
 
-A whole ``.ci/run`` on a clean clone of commit ac70a33 took 5 minutes 50 seconds of wall time and
-2093 s of user and 139 s of system CPU time (37.2 CPU-minutes) on 8 cores. On the same machine a
+A whole ``.ci/run`` on a clean clone of commit 2d5d440 took 4 minutes 32 seconds of wall time and
+1471 s of user and 87 s of system CPU time (26.0 CPU-minutes) on 8 cores. On the same machine a
 whole run of commit 55554c4, the design before the cost work, took 13 minutes 53 seconds and
-4391 s (73.2 CPU-minutes), so a run now costs 50.8 % of it. The budget was 37 % of 55554c4 on one
-machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here, and it is not met.
-Three earlier whole runs on the way, of e5570a8, 08a8e6d and 67aae3c, took 2311, 2406 and 2248 s
-(50.8 to 54.8 % over the four) with the same figures in every row, and single benches moved by
-up to half between runs (the start-up bench took 46 s in one and 67 s in another). The run was
-not timed on 2 cores.
+4391 s (73.2 CPU-minutes), so a run now costs 35.5 % of it, within the budget of 37 % of 55554c4
+on one machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here. Single benches
+moved by up to half between whole runs of one commit, and the totals of four runs of the commits
+before a6de7ba spread from 2192 to 2406 s, so a run can land about 5 % above or below its figure;
+35.5 % leaves 1.5 points of that. The way there: ac70a33 took 2232 s (50.8 %), a6de7ba 1733 s
+(39.5 %), and 2d5d440 1558 s. The run was not timed on 2 cores.
 
-The table gives each bench's time in the two runs from their run folders (``make run-costs``,
-``sweeps/run_costs.py``), as the span from the first file written in a run's folder to the last,
-under the full load of a whole run. "One run" is the run at tt, or for a bench that runs only with
-samples (marked \*) the mean of its runs. Faults are the reruns that each planted fault makes at
-the five corners. The main job is ``make chain``.
+The table gives each bench's time in the runs of 55554c4 and 2d5d440 from their run folders
+(``make run-costs``, ``sweeps/run_costs.py``), as the span from the first file written in a run's
+folder to the last, under the full load of a whole run. "One run" is the run at tt, or for a bench
+that runs only with samples (marked \*) the mean of its runs. Faults are the reruns that each
+planted fault makes at the five corners. The main job is ``make chain``.
 
 .. list-table::
    :header-rows: 1
@@ -543,72 +543,51 @@ the five corners. The main job is ``make chain``.
      - 55554c4, one run (s)
      - runs
      - sum (s)
-     - ac70a33, one run (s)
+     - 2d5d440, one run (s)
      - runs
      - sum (s)
-   * - ac
-     - 7.4
-     - 155
-     - 874
-     - 2.4
-     - 35
-     - 145
-   * - temperature
-     - 8.4
-     - 95
-     - 703
-     - 6.1
-     - 5
-     - 25
-   * - range
-     - —
-     - —
-     - —
-     - 2.3\*
-     - 150
-     - 351
-   * - drift
-     - —
-     - —
-     - —
-     - 3.4\*
-     - 90
-     - 309
-   * - offset
+   * - offset (from 2d5d440 also the range and the range drift under mismatch)
      - 1.8\*
      - 150
      - 267
-     - 1.7\*
+     - 3.9\*
      - 150
-     - 251
+     - 579
    * - model
      - 118.8
      - 5
      - 594
-     - 69.2
+     - 27.9
      - 5
-     - 367
-   * - model_corner
-     - —
-     - —
-     - —
-     - 11.0
-     - 5
-     - 71
-   * - compression
-     - 99.6
-     - 5
-     - 490
-     - 18.1
-     - 5
-     - 120
+     - 171
    * - chain
      - 79.7
      - 5
      - 414
-     - 25.3
+     - 23.0
      - 5
-     - 115
+     - 118
+   * - cancel (in the ac bench's samples before 2d5d440)
+     - —
+     - —
+     - —
+     - 2.6\*
+     - 30
+     - 77
+   * - model_corner
+     - —
+     - —
+     - —
+     - 11.6
+     - 5
+     - 76
+   * - bit-2 fault (model_corner)
+     - —
+     - —
+     - —
+     - 15.0
+     - 5
+     - 72
    * - linearity
      - 24.9
      - 5
@@ -616,62 +595,139 @@ the five corners. The main job is ``make chain``.
      - 10.0
      - 5
      - 59
+   * - compression
+     - 99.6
+     - 5
+     - 490
+     - 8.8
+     - 5
+     - 55
    * - startup
      - 13.0
      - 5
      - 62
-     - 10.4
+     - 10.0
      - 5
-     - 48
-   * - cmfb_loop, converter_loop, ptat_loop
-     - 6.2 to 6.4
-     - 15
-     - 84
-     - 4.5 to 5.2
-     - 15
-     - 73
-   * - powerdown, noise, power
-     - 2.3 to 3.3
-     - 11
+     - 46
+   * - scalvo_core.toml, cmfb_loop
+     - 6.0
+     - 5
      - 27
-     - 1.8 to 2.7
-     - 11
+     - 6.3
+     - 5
+     - 29
+   * - temperature
+     - 8.4
+     - 95
+     - 703
+     - 5.9
+     - 5
+     - 25
+   * - ptat_loop
+     - 6.2
+     - 5
+     - 26
+     - 5.3
+     - 5
+     - 25
+   * - scalvo_core.toml, converter_loop
+     - 6.3
+     - 5
+     - 33
+     - 5.4
+     - 5
+     - 25
+   * - cmfb_loop
+     - 6.4
+     - 5
+     - 30
+     - 5.1
+     - 5
+     - 24
+   * - main job, chain
+     - 81.2
+     - 1
+     - 81
+     - 23.7
+     - 1
+     - 24
+   * - converter_loop
+     - 6.2
+     - 5
      - 28
-   * - bit-2 fault
-     - 126.7 (model)
+     - 4.8
+     - 5
+     - 24
+   * - ac
+     - 7.4
+     - 155
+     - 874
+     - 2.0
+     - 5
+     - 13
+   * - top-bit fault (carry)
+     - —
+     - —
+     - —
+     - 2.2
+     - 5
+     - 12
+   * - powerdown
+     - 2.6\*
+     - 5
+     - 13
+     - 2.3\*
+     - 5
+     - 11
+   * - carry
+     - —
+     - —
+     - —
+     - 2.0
+     - 5
+     - 11
+   * - main job, linearity
+     - 17.7
+     - 1
+     - 18
+     - 10.4
+     - 1
+     - 10
+   * - noise
+     - 2.3
+     - 5
+     - 11
+     - 1.3
+     - 5
+     - 10
+   * - power
+     - 3.3
+     - 1
+     - 3
+     - 2.4
+     - 1
+     - 2
+   * - bit-2 fault (model)
+     - 126.7
      - 5
      - 612
-     - 15.3 (model_corner)
-     - 5
-     - 72
+     - —
+     - —
+     - —
    * - top-bit fault (linearity)
      - 18.1
      - 5
      - 97
-     - 10.9
-     - 5
-     - 59
-   * - ``scalvo_core.toml``, two loop benches
-     - 6.0 to 6.3
-     - 10
-     - 60
-     - 4.7
-     - 10
-     - 49
-   * - main job, chain and linearity
-     - 81.2, 17.7
-     - 2
-     - 99
-     - 20.3, 9.6
-     - 2
-     - 30
+     - —
+     - —
+     - —
    * - all benches
      -
-     - 
+     -
      - 4497
      -
      -
-     - 2169
+     - 1500
 
 The rest of each run's CPU time went to the unit tests, the layout, extraction, DRC and LVS.
 
@@ -698,6 +754,19 @@ iterations in all, showed this:
   step, holding the wake timer and starting the PNPs off each made some operating points faster
   and others slower (totals of 4528 to 10146 iterations for the ten), and source stepping and the
   pseudo-transient start took 3.0 and 1.9 times the iterations on the temperature deck's six.
+- Newton fails near a solution too. A ``dc`` sweep of the supply from 1.8 V in 0.1 mV steps at tt
+  (the offset deck's netlist, ``rusage totiter``) needed gmin stepping again at each step after the
+  first: with ngspice's limit of 50 iterations for a sweep point raised to 200 each step still
+  failed, and only at 1000 did some converge. Sweeps of the gain word and of the input in the model
+  bench's characterisation fell back the same way and took 48 s against 10 s for separate
+  operating points, so the model bench keeps its separate ones. The converter alone on ideal
+  sources (vgp, i_converter, the DAC currents and itail) steps in a few iterations. With the core,
+  the buffer and the input stage replaced by ideal loads, bias, PTAT source, DAC and converter
+  together still failed one of two steps; with the converter replaced as well they stepped. Ties of
+  1 Mohm on the five nets that only leakage holds in the operating point (the vgc and vgp replica
+  lines and the three preset and kick nodes) did not help, nor did ``rshunt``. The bisection went no
+  further, because replacing a block with ideal sources moved the failure from one step to another
+  rather than removing it.
 
 A deck cannot tell its corner and benches share no results, so no nodeset holds at every corner,
 seed and code, and no solver setting was found that does. The cost is cut on the other side
@@ -718,13 +787,23 @@ moved with the step below, every figure of these benches at tt and ss_cold equal
 
 **Rows with samples.** The gain range under mismatch (30 seeds at five corners) ran the whole ac
 bench, six operating points and two full sweeps, 150 times, and the range drift under mismatch
-(30 seeds at three corners) the whole temperature bench 90 times. The rows now read ``range``
-(codes 63 and 0 at 10 MHz, two operating points) and ``drift`` (codes 63 and 0 at -40 and 125 C,
-four). The ac bench keeps 30 seeds at ff_cold for the row on the cancel pair's loop gain under
-mismatch, a figure that the range samples used to give (review case D3), and offset was one
-operating point already. These rows are 1038 s of the 2169 s. Each run spends about 1.2 s reading
-and expanding the netlist before its first analysis, 0.13 s of it on the kit's library and the rest
-on the circuit's kit-cell instances, which no deck can shorten.
+(30 seeds at three corners) the whole temperature bench 90 times. Each run spends about 1.2 s
+reading and expanding the netlist before its first analysis, 0.13 s of it on the kit's library and
+the rest on the circuit's kit-cell instances, which no deck can shorten, so at ac70a33, with a short
+deck for each row (range, drift and offset), the three rows still read the netlist 390 times and
+took 920 s. The three rows now read one deck, ``benches/offset.sp``, named after the offset row's
+locked figure: the offset's operating point with 10 mV DC at the input, then codes 63 and 0 at
+10 MHz with no DC for the range, then the range drift's pairs at -40 and 125 C. At -40 C the range's
+pair is the drift's cold pair, and at 125 C the deck stops at the range, because the drift at a
+hot corner is that of its cold corner with the same process, supply and seed, which the row reads.
+The deck takes its temperature from a behavioural source that prints ``temper``. That is 150
+netlist reads and 690 operating points (seven at tt, five at the cold corners, three at the hot
+ones) against 390 and 810, 579 s in all. Every sample's offset, range and drift at seeds 1 and 2 at
+tt, ss_cold, ss_hot and ff_cold equals the three old decks' to every printed digit, and the rows'
+3-sigma figures moved by at most 2e-5 dB. The cancel pair's loop gain under mismatch (review case
+D3), which the ac bench's 30 seeds at ff_cold gave, now reads ``benches/cancel.sp``, the two
+operating points of its test currents at code 63 (77 s against about 140 s), with the same
+figures; the ac bench runs at the five corners alone and no longer prints the cancel figures.
 
 **Transients.** The chain ran 9 us at a 0.5 ns step and the compression bench eleven amplitudes of
 500 ns at 0.25 ns. Both now take a 2 ns step, 50 points a period of the 10 MHz tone, which the
@@ -736,15 +815,35 @@ at 7 us, after the slowest wake-up (4.2 us from the release at ss_hot) and ten s
 and the compression bench needs its first two periods for the high-pass to settle. The start-up
 bench ran 30 us for a figure that settles by 6.8 us at worst and takes its final value from the
 last fifth of the run. It now runs 20 us and gives the same settling time at tt, ss_cold, ss_hot
-and ff_hot.
+and ff_hot. The 1 dB point reads only the amplitudes up to the first that compresses by 1 dB, and
+the compression bench ran all eleven. It now stops after the first whose drop passes 1.1 dB by
+its own estimate, a fundamental over the same three periods that ``benches/measure.py`` reads,
+which agreed with it within 0.005 dB at ff_hot. It runs five to seven amplitudes instead of
+eleven (55 s against 110 s) with the same 1 dB point, and the post script fails on a gap in the
+numbered files or where no amplitude reaches 1 dB.
 
 **Faults.** The bit-2 fault reran the model bench at five corners, 612 s, although its row reads
 only the model's 64 words at the corner. It now fails the row ``model_corner_monotonic`` on the
 bench ``model_corner`` (``benches/model.py corner``), which characterises the corner's own point
 and runs the model over the 64 words, with no neighbour points, no transistor chain and no
 compression. That costs 72 s as the fault and 71 s in the spec rows. Under the fault its smallest
-step is -0.220 to -0.238 dB at the five corners. The top-bit fault reruns the linearity bench,
-whose 16 codes its row reads, in 59 s against 97 s.
+step is -0.220 to -0.238 dB at the five corners. The top-bit fault reran the linearity bench,
+16 operating points, in 59 to 97 s. It now fails the project's row ``major_carry_monotonic`` on the
+bench ``carry`` (``benches/carry.sp``), the gain step from code 31 to 32, where every bit changes
+at once and where the swapped top bits turn the gain down, in two operating points (12 s as the
+fault, 11 s in the spec rows). The linearity bench still judges the same step among its 16 codes.
+
+**The model bench's neighbour points.** The model bench characterised its corner and the corner's
+two other temperatures and two other supplies, 40 s of its 69 s at tt, but its figures read the
+model only at the corner, where the quadratic blend gives the other points no weight: at tt,
+ss_cold and ff_hot its deviation, smallest step, range and code-0 gain equal those of
+``model_corner``, which characterises the corner alone, to every printed digit. The sign-off's
+model bench now characterises the corner alone (167 s against 357 s in a whole run), and ``make
+model-records`` runs the same bench with the neighbours (``sweeps/model_grid.toml``,
+``benches/model.py grid``) for the model between the corners. The whole run no longer
+characterises the neighbour points, so a failure there would show only in ``make model-records``;
+the records were remade with it at a6de7ba and moved by at most 0.01 dB and 0.0001 dB per code
+from the ones before.
 
 **Model testbench.** The testbench found the 1 dB point by raising the drive 5 % at a time from
 1 mV, about 68 tones at tt and 7.1 s in Icarus. Compression only grows with the drive, so it now
@@ -752,12 +851,11 @@ strides eight steps at a time and then steps singly from the last stride that di
 That lands on the same two steps of the same grid, and the 1 dB point is the same to nine decimals
 at tt, at 60 C and 1.7 V and at -40 C, in 1.9 s. The model's unit tests went from 67 to 25 s.
 
-**What is left.** The four rows with samples take 1038 s, the model bench 367 s (five characterised
-points of 13 to 22 operating points each, its chain at the 16 codes and its compression) and the
-transients 282 s. Reaching 37 % would take another 600 s. The sampled rows alone, at one netlist
-read and the fewest operating points their figures allow, are almost a quarter of the 55554c4 run, and
-with the other benches at their present cost the total stays near half of it. Only operating
-points several times cheaper than gmin stepping gives would close the gap, and none was found.
+**What is left.** The rows with samples take 656 s of the 1500 s that the benches take, the model
+bench 171 s and model_corner 76 s, and the transients (chain, start-up, compression) 219 s. The
+24 dB mode adds about 0.8 of a run on the plan's estimate, which would bring a whole run near 2800 s
+here against the plan's 150 CPU-minutes where 55554c4 took 195 to 240 (about 2740 to 3380 s here),
+so it must be timed as it is built.
 
 Earlier whole runs, on other machines than the two above, took about 20 CPU-minutes on the
 schematic, 115 with both cells extracted (26b80d8), 150 with the model bench (3588251), and 240 and

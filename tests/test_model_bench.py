@@ -199,17 +199,19 @@ class Environment(unittest.TestCase):
                 del os.environ[name]
             self.assertEqual(model.main([]), 2)
             self.assertEqual(model.main(["corner"]), 2)
+            self.assertEqual(model.main(["grid"]), 2)
             os.environ.update({"SIGNOFF_DIR": "/nonexistent", "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                                "SIGNOFF_CORNER": "tt", "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
                                "SPICE_USERINIT_DIR": "/nonexistent"})
             self.assertEqual(model.main([]), 2)
             self.assertEqual(model.main(["corner"]), 2)
+            self.assertEqual(model.main(["grid"]), 2)
         finally:
             os.environ.clear()
             os.environ.update(saved)
 
     def test_unknown_mode_fails(self):
-        for argv in (["words"], ["corner", "corner"]):
+        for argv in (["words"], ["corner", "corner"], ["grid", "corner"]):
             with self.subTest(argv=argv):
                 self.assertEqual(model.main(argv), 2)
 

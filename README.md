@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit ac70a33. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 2d5d440. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -38,6 +38,7 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | -3 dB bandwidth at code 63 | at least 150 MHz | 170 MHz (208 MHz at tt) | ss_hot | met |
 | Deviation from the least-squares line, 16 codes | at most 0.5 dB | 0.20 dB | ss_cold | met |
 | Smallest gain step, 16 codes | at least 0 dB | 0.185 dB | ss_cold | met |
+| Gain step from code 31 to 32 (major carry) | at least 0 dB | 0.221 dB | ff_cold | met |
 | Change in gain range, -40 to 125 C | at most 0.5 dB | 0.32 dB | ss_cold | met |
 | Change in gain at code 32, -40 to 125 C | at most 2.5 dB | 0.79 dB | ss_cold | met |
 | Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 3.5 mV | ff_cold | met |
@@ -62,9 +63,11 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | Smallest gain step, 64 codes (model) | at least 0 dB | 0.186 dB | ss_cold | met |
 | Smallest gain step, 64 codes, model from the corner alone | at least 0 dB | 0.186 dB | ss_cold | met |
 
-The rows under mismatch, the cancel pair row, the wake-up rows and the last model row are the
-project's own. The three model rows compare the real-number model with its own transistor run
-(see Model below), the last one is the short bench that the planted bit-2 fault reruns, and the
+The rows under mismatch, the cancel pair row, the major carry, the wake-up rows and the last model
+row are the project's own. The major carry row is the short bench (`carry`, two operating points)
+that the planted top-bit fault reruns. The three model rows compare the real-number model with its
+own transistor run (see Model below), the last one is the short bench that the planted bit-2 fault
+reruns, and the
 datasheet, `doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt and
 code 63 the stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output buffer).
 The two stability rows of `scalvo_core.toml` give the same margins on the drawn cells. The same
@@ -73,7 +76,7 @@ run printed figures without rows:
 | Figure | Value | Where |
 |---|---|---|
 | Cancel pair loop gain, code 63, 30 seeds | 0.158 mean, 0.168 highest (latch at 1) | ff_cold |
-| Core differential output resistance over the load halves, code 63 | 1.027 at tt, 1.025 highest of the 30 seeds | ff_cold |
+| Core differential output resistance over the load halves, code 63, 30 seeds | 1.019 mean, 1.025 highest | ff_cold |
 | Model 1 dB compression, code 63 | 758 mVpp at tt, 605 mVpp lowest | ss_cold |
 | Transistors' 1 dB compression in the model bench, code 63 | 788 mVpp at tt, 637 mVpp lowest | ss_cold |
 
@@ -83,10 +86,11 @@ The wake-up rows are still missed, and the design notes give the three attempts 
 that remain. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
 (`make drift-sensitivity`).
 
-The whole `.ci/run` of ac70a33 took 5 minutes 50 seconds of wall time and 2232 s of user and
-system CPU time (37.2 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
-CPU-minutes) for commit 55554c4 on the same machine, that is 50.8 % of it and over the 37 % that
-the plan budgets. The cost of each bench is in the design notes (Verification cost).
+The whole `.ci/run` of 2d5d440 took 4 minutes 32 seconds of wall time and 1558 s of user and
+system CPU time (26.0 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
+CPU-minutes) for commit 55554c4 on the same machine, that is 35.5 % of it, within the 37 % that the
+plan budgets. The run was not timed on 2 cores. The cost of each bench is in the design notes
+(Verification cost).
 
 ## Layout
 
@@ -151,7 +155,7 @@ The model bench also prints the transistors' 1 dB compression at its own corner,
 `compression` bench measures it (code 63, 10 MHz, differential output) but at a reference and three
 amplitudes around the model's 1 dB point, with two more when those do not straddle it. It prints
 `model_p1db_mvpp`, `transistor_p1db_mvpp` and their difference `p1db_difference_mvpp`, which no row
-judges. In the whole run of ac70a33, with the drawn cells extracted, the model reads 758.2 mVpp
+judges. In the whole run of 2d5d440, with the drawn cells extracted, the model reads 758.2 mVpp
 against 788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold. The datasheet is
 `doc/datasheet.rst`.
 
@@ -204,6 +208,6 @@ module (`$PYTHON_EXE`) for the layout scripts.
 | `benches/` | ngspice benches of the sign-off rows, their fixture, the probed copy of the top cell for the loop benches, and `measure.py` for figures computed from the benches' data files |
 | `layout/` | the klayout.db scripts of the two drawn cells, their shared device primitives and the renderer |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `sweeps/` | the device table, core gain, core currents, drift sensitivity and crossings runs and their committed results, and `run_costs.py` for the cost of a whole run |
+| `sweeps/` | the device table, core gain, core currents, drift sensitivity, crossings and model records runs (the last through `model_grid.toml`, the model bench with the neighbour points) and their committed results, and `run_costs.py` for the cost of a whole run |
 | `tests/` | tests of `measure.py`, `model.py`, the model's testbench, the bench fixture's gain word, `core_currents.py`, `drift_sensitivity.py`, `run_costs.py`, the datasheet generators and the probed top cell, their cases, and the planted faults |
 | `doc/` | the design review table, the design notes and the pictures of the drawn cells |
