@@ -526,9 +526,10 @@ whole run of commit 55554c4, the design before the cost work, took 13 minutes 53
 4391 s (73.2 CPU-minutes), so a run now costs 35.5 % of it, within the budget of 37 % of 55554c4
 on one machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here. Single benches
 moved by up to half between whole runs of one commit, and the totals of four runs of the commits
-before a6de7ba spread from 2192 to 2406 s, so a run can land about 5 % above or below its figure;
-35.5 % leaves 1.5 points of that. The way there: ac70a33 took 2232 s (50.8 %), a6de7ba 1733 s
-(39.5 %), and 2d5d440 1558 s. The run was not timed on 2 cores.
+before a6de7ba spread from 2192 to 2406 s, so a run can land about 5 % above or below its figure.
+A second whole run, of 2034c18 (a comment and documents changed since 2d5d440), took 4 minutes
+38 seconds and 1601 s, 36.5 %, so the margin under the budget is thin. The way there: ac70a33 took
+2232 s (50.8 %), a6de7ba 1733 s (39.5 %), and 2d5d440 1558 s. The run was not timed on 2 cores.
 
 The table gives each bench's time in the runs of 55554c4 and 2d5d440 from their run folders
 (``make run-costs``, ``sweeps/run_costs.py``), as the span from the first file written in a run's

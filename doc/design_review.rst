@@ -323,7 +323,8 @@ so those cases name the runs that will cover them.
        Why Newton needs gmin stepping was traced, and no nodeset or solver setting mends it
        across corners and seeds (design notes, Verification cost).
      - whole ``.ci/run`` of 2d5d440 timed with ``/usr/bin/time`` against a run of 55554c4 on
-       the same machine, 35.5 % of it, within the 37 % budget (design notes, Verification cost);
+       the same machine, 35.5 % of it, and a second run of 2034c18, 36.5 %, both within the
+       37 % budget (design notes, Verification cost);
        ``make run-costs``
    * - F2
      - Both wake-up rows are missed, 4.22 us at ss_hot and 3.18 dB at ss_cold. The vgp preset

@@ -89,7 +89,8 @@ that remain. The range drift under mismatch is analysed in `sweeps/drift_sensiti
 The whole `.ci/run` of 2d5d440 took 4 minutes 32 seconds of wall time and 1558 s of user and
 system CPU time (26.0 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
 CPU-minutes) for commit 55554c4 on the same machine, that is 35.5 % of it, within the 37 % that the
-plan budgets. The run was not timed on 2 cores. The cost of each bench is in the design notes
+plan budgets; a second whole run, of 2034c18, took 1601 s, 36.5 %. The run was not timed on 2
+cores. The cost of each bench is in the design notes
 (Verification cost).
 
 ## Layout
