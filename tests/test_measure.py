@@ -341,9 +341,8 @@ class SignalTest(Folder):
         os.remove(os.path.join(self.folder, f"compression_{first}"))
         with self.assertRaises(measure.MeasureError):
             measure.bench_compression(self.folder)
-        for index in range(first, 12):
-            if index > first:
-                os.rename(os.path.join(self.folder, f"kept_{index}"), os.path.join(self.folder, f"compression_{index}"))
+        for index in range(first + 1, 12):
+            os.rename(os.path.join(self.folder, f"kept_{index}"), os.path.join(self.folder, f"compression_{index}"))
         with self.assertRaises(measure.MeasureError):
             measure.bench_compression(self.folder)
 
