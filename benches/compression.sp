@@ -23,7 +23,10 @@ set reference_db = 0
 * the 1 db point reads only the amplitudes up to the first that compresses by 1 db, so the deck
 * stops once its own estimate of the drop, over the three periods that measure.py reads, passes
 * 1.1 db; that estimate differs from measure.py's by far less than the 0.1 db margin
-foreach amplitude 0.004 0.008 0.016 0.024 0.032 0.04 0.048 0.064 0.096 0.128 0.2
+* between the 4 mv reference and 24 mv the drop stays under 0.9 db at every corner, and the figure
+* reads only the reference and the two amplitudes around 1 db, which measure.py holds within a
+* factor of 1.6 of each other, so 8 and 16 mv are not run
+foreach amplitude 0.004 0.024 0.032 0.04 0.048 0.064 0.096 0.128 0.2
   let half = $amplitude/2
   let minus = -$amplitude/2
   alter @vsrc_p[sin] = [ 0 $&half 10e6 ]

@@ -331,6 +331,13 @@ def bench_compression(folder):
     if any(b <= a for a, b in zip(inputs, inputs[1:])):
         raise MeasureError("source amplitudes do not rise step by step")
     out_1db = one_db_point(inputs, outputs)
+    # the deck skips amplitudes that only the reference and the pair around 1 dB would not need, so
+    # that pair must be close enough to interpolate between
+    drops = [20 * math.log10((outputs[0] / inputs[0]) / (b / a)) for a, b in zip(inputs, outputs)]
+    crossing = next(k for k in range(1, index) if drops[k] >= 1)
+    if crossing < 2 or inputs[crossing] / inputs[crossing - 1] > 1.6:
+        raise MeasureError(f"the 1 dB point lies between {inputs[crossing - 1]:.3g} and {inputs[crossing]:.3g} V, "
+                           "too far apart or at the reference")
     return {
         "p1db_mvpp": 2000 * out_1db,
         "small_signal_gain_db": 20 * math.log10(outputs[0] / inputs[0]),

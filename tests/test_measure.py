@@ -347,6 +347,19 @@ class SignalTest(Folder):
             measure.bench_compression(self.folder)
 
 
+    def test_compression_pair_far_apart_fails(self):
+        gain, knee = 10.0, 0.05
+        for amplitudes in ([0.004, 0.006, 0.2], [0.004, 0.2, 0.25]):
+            for name in os.listdir(self.folder):
+                os.remove(os.path.join(self.folder, name))
+            for index, amplitude in enumerate(amplitudes):
+                output = gain * amplitude / math.sqrt(1 + (amplitude / knee) ** 2)
+                time = [k * 0.25e-9 for k in range(2401)]
+                rows = [[t, amplitude * math.sin(2 * math.pi * 10e6 * t), t, output * math.sin(2 * math.pi * 10e6 * t)] for t in time]
+                write(os.path.join(self.folder, f"compression_{index}"), rows)
+            with self.subTest(amplitudes=amplitudes), self.assertRaises(measure.MeasureError):
+                measure.bench_compression(self.folder)
+
     def test_no_folder_fails(self):
         environment = dict(os.environ)
         environment.pop("SIGNOFF_DIR", None)
