@@ -88,25 +88,60 @@ def deck_head(title, header, netlist, top, overrides=()):
     ]
 
 
-def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures):
+DAC_CODES = [0] + [1 << k for k in range(BITS)] + [63]
+
+
+def characterise_deck(header, netlist, top, temp, vdd, with_corner_figures, with_chain=False):
     lines = deck_head("scalvo model characterisation", header, netlist, top,
                       [f".temp {temp}", f".param vdd={vdd}"])
-    lines += [
-        "",
-        "* dac bit currents into the converter",
-    ]
-    for code in [0] + [1 << k for k in range(BITS)] + [63]:
-        lines += code_lines(code) + [
-            "op",
-            "let idac = i(v.xdut.vprobe_dac_out)",
-            f'echo "model dac {code} $&idac"',
+    if with_chain:
+        # the chain's gains at the linearity codes, as the linearity bench drives it (the 0 v probes and
+        # the injection source at 0 a change no current); their ac analyses' operating points give the
+        # dac currents, which the other decks solve at operating points of their own
+        if not set(DAC_CODES) <= set(LINEARITY_CODES):
+            raise MeasureError("the linearity codes do not hold every code of the dac currents")
+        lines += [
+            "",
+            "* chain gain at the linearity codes, and the dac bit currents from their operating points",
+            "option keepopinfo",
+        ]
+        for code in LINEARITY_CODES:
+            lines += code_lines(code) + [
+                "ac lin 1 10e6 10e6",
+                "let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))",
+                f'echo "model chain {code} $&gain"',
+            ]
+            if code in DAC_CODES:
+                # the operating point's plot is the one before the ac analysis's
+                lines += [
+                    "setplot previous",
+                    "let idac = i(v.xdut.vprobe_dac_out)",
+                    f'echo "model dac {code} $&idac"',
+                ]
+                if code == 63:
+                    lines += [
+                        "let supply = v(vdd)",
+                        'echo "model supply $&supply"',
+                        "set full = \"$&idac\"",
+                    ]
+                lines += ["setplot next"]
+    else:
+        lines += [
+            "",
+            "* dac bit currents into the converter",
+        ]
+        for code in DAC_CODES:
+            lines += code_lines(code) + [
+                "op",
+                "let idac = i(v.xdut.vprobe_dac_out)",
+                f'echo "model dac {code} $&idac"',
+            ]
+        lines += [
+            "let supply = v(vdd)",
+            'echo "model supply $&supply"',
+            "set full = \"$&idac\"",
         ]
     lines += [
-        "let supply = v(vdd)",
-        'echo "model supply $&supply"',
-    ]
-    lines += [
-        "set full = \"$&idac\"",
         "",
         "* converter and core against the injected dac current, at code 0",
         "* each ac analysis keeps its operating point, which gives the tail current",
@@ -182,15 +217,16 @@ def parse_characterisation(text, with_corner_figures, temp, vdd):
             dc.append(values)
         elif kind == "supply" and len(values) == 1:
             supply = values[0]
+        elif kind == "chain" and len(values) == 2:
+            continue  # the chain's gains, which parse_chain reads
         else:
             raise MeasureError(f"unexpected line: {line.strip()}")
     if temperatures != {round(temp, 6)}:
         raise MeasureError(f"deck for {temp} C ran at {sorted(temperatures) or 'no stated temperature'}")
     if supply is None or abs(supply - vdd) > 1e-6:
         raise MeasureError(f"deck for {vdd} V ran at {supply} V")
-    expected = [0] + [1 << k for k in range(BITS)] + [63]
-    if sorted(dac) != sorted(expected):
-        raise MeasureError(f"dac currents at codes {sorted(dac)}, expected {expected}")
+    if sorted(dac) != sorted(DAC_CODES):
+        raise MeasureError(f"dac currents at codes {sorted(dac)}, expected {DAC_CODES}")
     if len(sweep) != SWEEP_STEPS + 1:
         raise MeasureError(f"{len(sweep)} sweep points, expected {SWEEP_STEPS + 1}")
     if with_corner_figures and (pole is None or len(dc) != len(COMPRESSION_EMF)):
@@ -301,24 +337,7 @@ def parameter_text(corner, all_parameters):
     return "\n".join(lines) + "\n"
 
 
-# fresh chain run at the sixteen linearity codes
-
-def chain_deck(header, netlist):
-    lines = deck_head("scalvo chain at the linearity codes, for the model", header, netlist,
-                      f"{ROOT}/spice/scalvo.spice")
-    lines += [
-        f"foreach code {' '.join(str(code) for code in LINEARITY_CODES)}",
-        "  alter vcode dc=$code",
-        "  ac lin 1 10e6 10e6",
-        "  let gain = db(v(outp, outn)/(v(src_p) - v(src_n)))",
-        '  echo "model chain $code $&gain"',
-        "end",
-        ".endc",
-        ".end",
-        "",
-    ]
-    return "\n".join(lines)
-
+# the chain's gains at the sixteen linearity codes, from the corner's characterisation deck
 
 def parse_chain(text):
     gains = {}
@@ -567,11 +586,17 @@ def main(argv=None):
 
         # without grid, the corner's own point only: the model then serves that temperature and supply
         # alone, which is all that the bench's figures read
+        # without corner, the corner's own deck also runs the chain at the linearity codes
         all_parameters = []
+        chain_output = None
         for index, (t, v) in enumerate(points(temp, vdd) if with_neighbours else points(temp, vdd)[:1]):
-            output = spice(folder, f"characterise_{index}", characterise_deck(header, netlist, top, t, v, index == 0))
+            with_chain = index == 0 and not model_only
+            output = spice(folder, f"characterise_{index}",
+                           characterise_deck(header, netlist, top, t, v, index == 0, with_chain))
             data = parse_characterisation(output, index == 0, t, v)
             all_parameters.append(point_parameters(data, t, v, index == 0))
+            if with_chain:
+                chain_output = output
         parameters = os.path.join(folder, "model.params")
         with open(parameters, "w") as handle:
             handle.write(parameter_text(corner, all_parameters))
@@ -585,7 +610,7 @@ def main(argv=None):
         gains, p1db = model_gains(folder, compile_model(folder), parameters, compression=True)
         if p1db is None:
             raise MeasureError("the model testbench printed no compression, see model.log")
-        chain = parse_chain(spice(folder, "chain", chain_deck(header, netlist)))
+        chain = parse_chain(chain_output)
         figures = compare(gains, chain)
         transistor_p1db, steps = transistor_compression(folder, header, netlist, p1db, gains[63])
     except (MeasureError, OSError) as error:

@@ -175,6 +175,39 @@ class Parsing(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.parse_characterisation(text, True, 27.0, 1.8)
 
+    def test_chain_lines_in_the_characterisation(self):
+        # the corner's deck prints the chain's gains beside the dac currents: each parser reads its own
+        chain = "\n".join(f"model chain {code} {9 + 0.2 * code}" for code in LINEARITY_CODES)
+        text = chain + "\n" + characterisation_text((0.04, 0.0), (0, 5, 0, 0))
+        self.assertEqual(model.parse_characterisation(text, True, 27.0, 1.8)["dac"][4], 4 * 0.5e-6 + 1e-11)
+        gains = model.parse_chain(text)
+        self.assertEqual(gains[63], 9 + 0.2 * 63)
+        self.assertEqual(gains[0], 9.0)
+        with self.assertRaises(MeasureError):
+            model.parse_characterisation(text.replace("model chain 8 ", "model chain 8 1 "), True, 27.0, 1.8)
+
+    def test_deck_with_the_chain_reads_the_dac_from_its_ac_analyses(self):
+        plain = model.characterise_deck("h", "n", "t", 27.0, 1.8, True).splitlines()
+        chain = model.characterise_deck("h", "n", "t", 27.0, 1.8, True, with_chain=True).splitlines()
+        # the plain deck solves an operating point for each dac code, the chain deck none
+        self.assertEqual(plain.count("op"), len(model.DAC_CODES) + len(model.COMPRESSION_EMF))
+        self.assertEqual(chain.count("op"), len(model.COMPRESSION_EMF))
+        sweeps = model.SWEEP_STEPS + 1
+        self.assertEqual(chain.count("ac lin 1 10e6 10e6"), len(LINEARITY_CODES) + sweeps)
+        self.assertEqual(plain.count("ac lin 1 10e6 10e6"), sweeps)
+        for deck in (plain, chain):
+            dac = [line for line in deck if line.startswith('echo "model dac ')]
+            self.assertEqual([int(line.split()[3]) for line in dac], sorted(model.DAC_CODES))
+            self.assertEqual(sum(line == 'echo "model supply $&supply"' for line in deck), 1)
+            # the sweep injects the current at code 63, read before it
+            full = deck.index('set full = "$&idac"')
+            self.assertLess(full, deck.index("alter @i.xdut.iinject[dc] = $inject"))
+            self.assertGreater(full, max(deck.index(line) for line in dac))
+        # in the chain deck the dac current and supply come from the operating point's plot
+        last = chain.index('echo "model dac 63 $&idac"')
+        self.assertEqual(chain[last - 2], "setplot previous")
+        self.assertEqual(chain[chain.index('set full = "$&idac"') + 1], "setplot next")
+
     def test_chain_needs_every_code(self):
         text = "\n".join(f"model chain {code} {9 + 0.2 * code}" for code in LINEARITY_CODES if code != 48)
         with self.assertRaises(MeasureError):
