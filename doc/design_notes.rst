@@ -158,8 +158,9 @@ ff_hot. Block decks now use the same setting.
 
 **Cancel pair margin shown by no figure.** The loop gain near 0.2 that keeps the cancel pair from
 latching was a hand estimate, and device probes are lost once the core comes from an extracted
-layout. The cancel bench (part of the ac bench until 2d5d440) drives a 1 uA differential current at 1 MHz into core_outp and core_outn, then
-one into the two cancel taps, and solves the half circuit for the load half, the output
+layout. A deck (the ac bench until 2d5d440, a deck of its own until a2fd7bd, now the end of the
+offset deck at ff_cold) drives a 1 uA differential current at 1 MHz into core_outp and core_outn,
+then one into the two cancel taps, and solves the half circuit for the load half, the output
 conductance of pair and bleeds, and the cancel transconductance, from node voltages alone, so it
 runs on the extracted core too. It prints ``core_load_kohm``, ``core_rout_ratio`` (differential output resistance over the two load
 halves, which goes to infinity at latch), ``core_device_rout_ratio`` and ``cancel_loop_gain``. At
@@ -520,18 +521,19 @@ The rows stay in ``signoff/pending`` with these figures.
 Verification cost
 -----------------
 
-A whole ``.ci/run`` on a clean clone of commit 2d5d440 took 4 minutes 32 seconds of wall time and
-1471 s of user and 87 s of system CPU time (26.0 CPU-minutes) on 8 cores. On the same machine a
-whole run of commit 55554c4, the design before the cost work, took 13 minutes 53 seconds and
-4391 s (73.2 CPU-minutes), so a run now costs 35.5 % of it, within the budget of 37 % of 55554c4
-on one machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1625 s here. Single benches
-moved by up to half between whole runs of one commit, and the totals of four runs of the commits
-before a6de7ba spread from 2192 to 2406 s, so a run can land about 5 % above or below its figure.
-A second whole run, of 2034c18 (a comment and documents changed since 2d5d440), took 4 minutes
-38 seconds and 1601 s, 36.5 %, so the margin under the budget is thin. The way there: ac70a33 took
-2232 s (50.8 %), a6de7ba 1733 s (39.5 %), and 2d5d440 1558 s. The run was not timed on 2 cores.
+A whole ``.ci/run`` on a clean clone of commit a2fd7bd took 4 minutes 19 seconds of wall time and
+1328 s of user and 88 s of system CPU time (23.6 CPU-minutes) on 8 cores, with an empty home. On the
+same machine whole runs of commit 55554c4, the design before the cost work, took 4391 and 4380 s
+(73 CPU-minutes, 13 minutes 22 to 53 seconds), so a run now costs 32.3 % of it, within the budget
+of 37 % of 55554c4 on one machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1620 s
+here. Runs of one design spread widely: single benches moved by up to half between whole runs, and
+four whole runs of 2d5d440 to 1d6ddcd, which changed only documents, a test and a comment after
+2d5d440, took 1558, 1601, 1672 and 1786 s (35.5 to 40.8 %). At 2d5d440 the budget was therefore
+met in some runs and missed in others; a2fd7bd leaves about 13 % of margin under it. The way there:
+ac70a33 took 2232 s (50.8 %), a6de7ba 1733 s (39.5 %), the design of 2d5d440 1558 to 1786 s, and
+a2fd7bd 1416 s. The run was not timed on 2 cores.
 
-The table gives each bench's time in the runs of 55554c4 and 2d5d440 from their run folders
+The table gives each bench's time in the runs of 55554c4 and a2fd7bd from their run folders
 (``make run-costs``, ``sweeps/run_costs.py``), as the span from the first file written in a run's
 folder to the last, under the full load of a whole run. "One run" is the run at tt, or for a bench
 that runs only with samples (marked \*) the mean of its runs. Faults are the reruns that each
@@ -544,128 +546,128 @@ planted fault makes at the five corners. The main job is ``make chain``.
      - 55554c4, one run (s)
      - runs
      - sum (s)
-     - 2d5d440, one run (s)
+     - a2fd7bd, one run (s)
      - runs
      - sum (s)
-   * - offset (from 2d5d440 also the range and the range drift under mismatch)
+   * - offset (from 2d5d440 also the range and the range drift under mismatch, from a2fd7bd also the cancel pair)
      - 1.8\*
      - 150
      - 267
-     - 3.9\*
+     - 3.8\*
      - 150
-     - 579
+     - 569
    * - model
      - 118.8
      - 5
      - 594
-     - 27.9
+     - 29.4
      - 5
-     - 171
+     - 144
    * - chain
      - 79.7
      - 5
      - 414
-     - 23.0
+     - 21.7
      - 5
-     - 118
-   * - cancel (in the ac bench's samples before 2d5d440)
+     - 110
+   * - cancel (in the ac bench's samples before 2d5d440, in the offset deck from a2fd7bd)
      - —
      - —
      - —
-     - 2.6\*
-     - 30
-     - 77
+     - —
+     - —
+     - —
    * - model_corner
      - —
      - —
      - —
-     - 11.6
+     - 13.8
      - 5
-     - 76
+     - 71
    * - bit-2 fault (model_corner)
      - —
      - —
      - —
-     - 15.0
+     - 14.5
      - 5
-     - 72
+     - 75
    * - linearity
      - 24.9
      - 5
      - 114
-     - 10.0
+     - 11.1
      - 5
-     - 59
-   * - compression
-     - 99.6
-     - 5
-     - 490
-     - 8.8
-     - 5
-     - 55
+     - 60
    * - startup
      - 13.0
      - 5
      - 62
-     - 10.0
+     - 7.9
      - 5
-     - 46
+     - 39
+   * - compression
+     - 99.6
+     - 5
+     - 490
+     - 8.1
+     - 5
+     - 38
    * - scalvo_core.toml, cmfb_loop
      - 6.0
      - 5
      - 27
-     - 6.3
+     - 5.5
      - 5
-     - 29
+     - 28
    * - temperature
      - 8.4
      - 95
      - 703
-     - 5.9
+     - 5.7
+     - 5
+     - 28
+   * - main job, chain
+     - 81.2
+     - 1
+     - 81
+     - 25.2
+     - 1
+     - 25
+   * - scalvo_core.toml, converter_loop
+     - 6.3
+     - 5
+     - 33
+     - 4.8
      - 5
      - 25
    * - ptat_loop
      - 6.2
      - 5
      - 26
-     - 5.3
+     - 4.9
      - 5
-     - 25
-   * - scalvo_core.toml, converter_loop
-     - 6.3
-     - 5
-     - 33
-     - 5.4
-     - 5
-     - 25
+     - 24
    * - cmfb_loop
      - 6.4
      - 5
      - 30
-     - 5.1
+     - 4.3
      - 5
-     - 24
-   * - main job, chain
-     - 81.2
-     - 1
-     - 81
-     - 23.7
-     - 1
-     - 24
+     - 21
    * - converter_loop
      - 6.2
      - 5
      - 28
-     - 4.8
+     - 4.6
      - 5
-     - 24
+     - 21
    * - ac
      - 7.4
      - 155
      - 874
-     - 2.0
+     - 2.9
      - 5
-     - 13
+     - 15
    * - top-bit fault (carry)
      - —
      - —
@@ -677,37 +679,37 @@ planted fault makes at the five corners. The main job is ``make chain``.
      - 2.6\*
      - 5
      - 13
-     - 2.3\*
+     - 2.4\*
      - 5
-     - 11
+     - 12
    * - carry
      - —
      - —
      - —
-     - 2.0
+     - 2.1
      - 5
-     - 11
+     - 12
    * - main job, linearity
      - 17.7
      - 1
      - 18
-     - 10.4
+     - 11.7
      - 1
-     - 10
+     - 12
    * - noise
      - 2.3
      - 5
      - 11
-     - 1.3
+     - 2.2
      - 5
-     - 10
+     - 11
    * - power
      - 3.3
      - 1
      - 3
-     - 2.4
+     - 3.1
      - 1
-     - 2
+     - 3
    * - bit-2 fault (model)
      - 126.7
      - 5
@@ -728,7 +730,7 @@ planted fault makes at the five corners. The main job is ``make chain``.
      - 4497
      -
      -
-     - 1500
+     - 1355
 
 The rest of each run's CPU time went to the unit tests, the layout, extraction, DRC and LVS.
 
@@ -751,16 +753,27 @@ iterations in all, showed this:
   ff_hot, the gate lines and signal nets at ss_cold, and neither at tt.
 - Built up block by block, bias, PTAT source, DAC, converter and input stage converge directly in
   57 to 92 iterations, and adding either the core or the buffer makes Newton fail.
-- Device bypass, other gmin factors, starting gmin stepping at once, other limits for each gmin
-  step, holding the wake timer and starting the PNPs off each made some operating points faster
-  and others slower (totals of 4528 to 10146 iterations for the ten), and source stepping and the
-  pseudo-transient start took 3.0 and 1.9 times the iterations on the temperature deck's six.
-- Newton fails near a solution too. A ``dc`` sweep of the supply from 1.8 V in 0.1 mV steps at tt
-  (the offset deck's netlist, ``rusage totiter``) needed gmin stepping again at each step after the
-  first: with ngspice's limit of 50 iterations for a sweep point raised to 200 each step still
-  failed, and only at 1000 did some converge. Sweeps of the gain word and of the input in the model
-  bench's characterisation fell back the same way and took 48 s against 10 s for separate
-  operating points, so the model bench keeps its separate ones. The converter alone on ideal
+- Device bypass, other gmin factors, other limits for each gmin step, holding the wake timer and
+  starting the PNPs off each made some operating points faster and others slower (totals of 4528
+  to 10146 iterations for the ten), and source stepping and the pseudo-transient start took 3.0 and
+  1.9 times the iterations on the temperature deck's six. Starting gmin stepping at once was among
+  those first trials, and its total was not told apart from the others'. Timed again at a2fd7bd on
+  whole decks (``option noopiter``, ``rusage totiter``), it cut every deck tried: the offset deck of
+  seed 3 from 2096 to 1591 iterations at ss_cold, 1345 to 996 at ff_hot, 1099 to 779 at ss_hot and
+  2586 to 1957 at ff_cold, the offset deck's five analyses at tt from 3049 to 2533, and the CMFB
+  loop deck at tt from 2430 to 2074, with every printed figure equal. The 100 iterations of plain
+  Newton that it skips fail at nearly every operating point, so they were spent for nothing. Every
+  configuration now sets ``noopiter`` beside ``reltol``; in the whole run of a2fd7bd every row's
+  figure equals that of 1d6ddcd except the chain's range at ss_cold, 0.0001 dB lower.
+- Near a solution Newton holds for small steps of the supply and not for steps of the word or the
+  input. A ``dc`` sweep of the supply from 1.8 V in 0.1 mV steps at tt (the offset deck's netlist,
+  ``rusage totiter``) fell back to gmin stepping at its first step after the operating point and
+  then took 2 iterations a step: ten more steps cost 20 iterations. The earlier reading of the same
+  sweep, that every step fell back, was wrong; the log's two gmin notes came from the operating
+  point and the first step. A sweep of the word from 0 to 63 in single codes fell back at 37 of
+  its 64 steps (36 s), and a sweep of the input in 5 mV steps at code 0 in the model bench's
+  characterisation at every step (4838 iterations for 13 points), so the decks keep their separate
+  operating points. The converter alone on ideal
   sources (vgp, i_converter, the DAC currents and itail) steps in a few iterations. With the core,
   the buffer and the input stage replaced by ideal loads, bias, PTAT source, DAC and converter
   together still failed one of two steps; with the converter replaced as well they stepped. Ties of
@@ -768,10 +781,16 @@ iterations in all, showed this:
   lines and the three preset and kick nodes) did not help, nor did ``rshunt``. The bisection went no
   further, because replacing a block with ideal sources moved the failure from one step to another
   rather than removing it.
+- A nodeset helps only the condition that it was taken at. The 148 node voltages of the top cell
+  that ``wrnodev`` wrote after the offset deck's operating point at tt, read back as a nodeset,
+  brought the same operating point in 9 iterations and the code-63 analysis with no DC in 10, but
+  code 0, -40 C and 125 C each took 500 to 720 iterations, as without it. ngspice reads
+  nodesets with the netlist, and the decks change the word and the temperature between analyses.
 
-A deck cannot tell its corner and benches share no results, so no nodeset holds at every corner,
-seed and code, and no solver setting was found that does. The cost is cut on the other side
-instead: each deck solves only the operating points that its figures need.
+A deck cannot tell its corner before it has solved, benches share no results and nodesets cannot
+change between analyses, so no nodeset holds at every corner, seed and code. The cost is cut on
+the other side: each operating point skips the plain Newton that fails, and each deck solves only
+the operating points that its figures need.
 
 **Resets.** ``alterparam`` with ``reset`` read and expanded the netlist again, about 0.8 s each time,
 before every code of the linearity, temperature, ac and loop benches and every amplitude of the
@@ -802,9 +821,12 @@ netlist reads and 690 operating points (seven at tt, five at the cold corners, t
 ones) against 390 and 810, 579 s in all. Every sample's offset, range and drift at seeds 1 and 2 at
 tt, ss_cold, ss_hot and ff_cold equals the three old decks' to every printed digit, and the rows'
 3-sigma figures moved by at most 2e-5 dB. The cancel pair's loop gain under mismatch (review case
-D3), which the ac bench's 30 seeds at ff_cold gave, now reads ``benches/cancel.sp``, the two
+D3), which the ac bench's 30 seeds at ff_cold gave, read a deck of its own from 2d5d440, the two
 operating points of its test currents at code 63 (77 s against about 140 s), with the same
-figures; the ac bench runs at the five corners alone and no longer prints the cancel figures.
+figures; the ac bench runs at the five corners alone and no longer prints the cancel figures. From
+a2fd7bd those two operating points close the offset deck at ff_cold, which the deck tells by its
+temperature and supply, so the row no longer reads the netlist 30 times of its own; its 3-sigma
+figures equal those of the deck of its own to every digit written.
 
 **Transients.** The chain ran 9 us at a 0.5 ns step and the compression bench eleven amplitudes of
 500 ns at 0.25 ns. Both now take a 2 ns step, 50 points a period of the 10 MHz tone, which the
@@ -815,13 +837,19 @@ compression point by -0.1 and -1.0 mVpp. Their lengths stay, because the chain n
 at 7 us, after the slowest wake-up (4.2 us from the release at ss_hot) and ten settled periods,
 and the compression bench needs its first two periods for the high-pass to settle. The start-up
 bench ran 30 us for a figure that settles by 6.8 us at worst and takes its final value from the
-last fifth of the run. It now runs 20 us and gives the same settling time at tt, ss_cold, ss_hot
-and ff_hot. The 1 dB point reads only the amplitudes up to the first that compresses by 1 dB, and
+last fifth of the run. It ran 20 us from 2d5d440, with the same settling time at tt, ss_cold,
+ss_hot and ff_hot, and from a2fd7bd 14 us, whose last fifth starts 4.4 us after the slowest
+settling (6.84 us at ss_hot) and gives the same settling time and final PTAT drop as 20 us, to the
+digits printed, at all five corners (8.3 against 11.1 CPU-seconds at ff_cold). The 1 dB point reads only the amplitudes up to the first that compresses by 1 dB, and
 the compression bench ran all eleven. It now stops after the first whose drop passes 1.1 dB by
 its own estimate, a fundamental over the same three periods that ``benches/measure.py`` reads,
 which agreed with it within 0.005 dB at ff_hot. It runs five to seven amplitudes instead of
 eleven (55 s against 110 s) with the same 1 dB point, and the post script fails on a gap in the
-numbered files or where no amplitude reaches 1 dB.
+numbered files or where no amplitude reaches 1 dB. From a2fd7bd it also skips 8 and 16 mV, where the
+drop stays under 0.9 dB at every corner and which the figure never reads: it reads the 4 mV
+reference and the two amplitudes around 1 dB. The post script fails where that pair is the
+reference's neighbour or lies more than a factor of 1.6 apart. The 1 dB points are the same in the
+whole run of a2fd7bd as in that of 1d6ddcd (38 s against 61 s).
 
 **Faults.** The bit-2 fault reran the model bench at five corners, 612 s, although its row reads
 only the model's 64 words at the corner. It now fails the row ``model_corner_monotonic`` on the
@@ -846,17 +874,28 @@ characterises the neighbour points, so a failure there would show only in ``make
 the records were remade with it at a6de7ba and moved by at most 0.01 dB and 0.0001 dB per code
 from the ones before.
 
+**The model bench's chain.** The model bench solved eight operating points for the DAC currents at
+codes 0, 1, 2, 4, 8, 16, 32 and 63, then read the netlist again for the chain's gains at the sixteen
+linearity codes. From a2fd7bd the corner's characterisation deck runs the chain at those codes
+first, on the top cell with the 0 V probes and the injection source at 0 A, and reads the DAC
+currents from the operating points that those ac analyses keep, since the sixteen codes hold the
+eight. That is eight operating points and one netlist read fewer at each corner (144 s against
+187 s in the whole runs of a2fd7bd and 1d6ddcd), and the parameter files and every figure at tt
+and ss_cold equal the separate decks' to every digit written. ``model_corner`` and the neighbour
+points, which run no chain, keep their DAC operating points.
+
 **Model testbench.** The testbench found the 1 dB point by raising the drive 5 % at a time from
 1 mV, about 68 tones at tt and 7.1 s in Icarus. Compression only grows with the drive, so it now
 strides eight steps at a time and then steps singly from the last stride that did not compress.
 That lands on the same two steps of the same grid, and the 1 dB point is the same to nine decimals
 at tt, at 60 C and 1.7 V and at -40 C, in 1.9 s. The model's unit tests went from 67 to 25 s.
 
-**What is left.** The rows with samples take 656 s of the 1500 s that the benches take, the model
-bench 171 s and model_corner 76 s, and the transients (chain, start-up, compression) 219 s. The
-24 dB mode adds about 0.8 of a run on the plan's estimate, which would bring a whole run near 2800 s
-here against the plan's 150 CPU-minutes where 55554c4 took 195 to 240 (about 2740 to 3380 s here),
-so it must be timed as it is built.
+**What is left.** The rows with samples take 569 s of the 1355 s that the benches take in the run
+of a2fd7bd, the model bench 144 s and model_corner 71 s (and 75 s as the bit-2 fault), and the
+transients (chain, start-up, compression) 187 s. Nearly all of it is operating points solved by gmin
+stepping and netlist reads, about 1.6 s a run. The 24 dB mode adds about 0.8 of a run on the plan's
+estimate, which would bring a whole run near 2550 s here against the plan's 150 CPU-minutes where
+55554c4 took 195 to 240 (about 2740 to 3380 s here), so it must be timed as it is built.
 
 Earlier whole runs, on other machines than the two above, took about 20 CPU-minutes on the
 schematic, 115 with both cells extracted (26b80d8), 150 with the model bench (3588251), and 240 and

@@ -136,9 +136,9 @@ all 64 codes at the five corners.
      - The cancel pair's margin against latching rests on a loop gain near 0.2 that no figure
        showed, largest at ff_cold, code 63, under mismatch.
      - medium
-     - The cancel bench prints the cancel loop gain and the core's differential output resistance
-       against the load halves, from two test currents and node voltages.
-     - ``cancel`` (cancel_loop_gain, core_rout_ratio) with 30 seeds at ff_cold, row
+     - The offset deck, at ff_cold, prints the cancel loop gain and the core's differential
+       output resistance against the load halves, from two test currents and node voltages.
+     - ``offset`` (cancel_loop_gain, core_rout_ratio) with 30 seeds at ff_cold, row
        cancel_loop_gain_mismatch
    * - D4
      - The ac bench read the bleed's V_DSAT through a device probe, which voids every ac run once
@@ -315,17 +315,20 @@ so those cases name the runs that will cover them.
      - high
      - Each deck solves only the operating points that its figures need (the gain word and the
        tone amplitude are altered in place, with no reset), the three sampled offset, range and
-       drift rows read one deck that reads the netlist once a run, the cancel pair's samples a
-       two-point deck, chain and compression run at a 2 ns step, compression stops after the
-       first amplitude past 1 dB, start-up runs 20 us, the model bench characterises its corner
-       alone (the neighbours under ``make model-records``), the bit-2 fault reruns a model bench
-       of the corner alone and the top-bit fault a two-point bench on the major carry.
-       Why Newton needs gmin stepping was traced, and no nodeset or solver setting mends it
-       across corners and seeds (design notes, Verification cost).
-     - whole ``.ci/run`` of 2d5d440 timed with ``/usr/bin/time`` against a run of 55554c4 on
-       the same machine, 35.5 % of it, and a second run of 2034c18, 36.5 %, both within the
-       37 % budget (design notes, Verification cost);
-       ``make run-costs``
+       drift rows read one deck that reads the netlist once a run and that also closes with the
+       cancel pair's two operating points at ff_cold, chain and compression run at a 2 ns step,
+       compression runs the reference and the amplitudes from 24 mV and stops after the first
+       past 1 dB, start-up runs 14 us, the model bench characterises its corner alone (the
+       neighbours under ``make model-records``) and reads the DAC currents from its chain's
+       analyses, the bit-2 fault reruns a model bench of the corner alone and the top-bit fault
+       a two-point bench on the major carry. Why Newton needs gmin stepping was traced, and no
+       nodeset or solver setting mends it across corners and seeds; every operating point skips
+       the plain Newton that fails (``noopiter``), about 100 iterations of 400 to 700
+       (design notes, Verification cost).
+     - whole ``.ci/run`` of a2fd7bd timed with ``/usr/bin/time`` against runs of 55554c4 on
+       the same machine, 32.3 % of it, within the 37 % budget; four runs of the design of
+       2d5d440 took 35.5 to 40.8 %, within it in two and over it in two
+       (design notes, Verification cost); ``make run-costs``
    * - F2
      - Both wake-up rows are missed, 4.22 us at ss_hot and 3.18 dB at ss_cold. The vgp preset
        is a constant current, right only when cold, vgp carries about 40 pF from an OTA with an
@@ -410,6 +413,6 @@ so those cases name the runs that will cover them.
        CPU, so a 100 CPU-minute one-mode run would grow to about 180.
      - medium
      - A one-mode budget of 80 CPU-minutes where 55554c4 took 195 to 240, that is 37 % of
-       55554c4 on the same machine. The one-mode run of 2d5d440 costs 35.5 % of 55554c4; the
+       55554c4 on the same machine. The one-mode run of a2fd7bd costs 32.3 % of 55554c4; the
        24 dB mode is timed as it is built.
      - whole ``.ci/run`` timed (design notes, Verification cost)

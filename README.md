@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 2d5d440. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit a2fd7bd. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -86,12 +86,12 @@ The wake-up rows are still missed, and the design notes give the three attempts 
 that remain. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
 (`make drift-sensitivity`).
 
-The whole `.ci/run` of 2d5d440 took 4 minutes 32 seconds of wall time and 1558 s of user and
-system CPU time (26.0 CPU-minutes) on 8 cores, against 13 minutes 53 seconds and 4391 s (73.2
-CPU-minutes) for commit 55554c4 on the same machine, that is 35.5 % of it, within the 37 % that the
-plan budgets; a second whole run, of 2034c18, took 1601 s, 36.5 %. The run was not timed on 2
-cores. The cost of each bench is in the design notes
-(Verification cost).
+The whole `.ci/run` of a2fd7bd took 4 minutes 19 seconds of wall time and 1416 s of user and
+system CPU time (23.6 CPU-minutes) on 8 cores, against 4380 to 4391 s (73 CPU-minutes) for commit
+55554c4 on the same machine, that is 32.3 % of it, within the 37 % that the plan budgets. Whole
+runs of one design spread by about 7 % either way: the design of 2d5d440 took 1558 to 1786 s
+(35.5 to 40.8 %) in four runs. The run was not timed on 2 cores. The cost of each bench is in the
+design notes (Verification cost).
 
 ## Layout
 
@@ -156,7 +156,7 @@ The model bench also prints the transistors' 1 dB compression at its own corner,
 `compression` bench measures it (code 63, 10 MHz, differential output) but at a reference and three
 amplitudes around the model's 1 dB point, with two more when those do not straddle it. It prints
 `model_p1db_mvpp`, `transistor_p1db_mvpp` and their difference `p1db_difference_mvpp`, which no row
-judges. In the whole run of 2d5d440, with the drawn cells extracted, the model reads 758.2 mVpp
+judges. In the whole run of a2fd7bd, with the drawn cells extracted, the model reads 758.2 mVpp
 against 788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold. The datasheet is
 `doc/datasheet.rst`.
 
