@@ -331,8 +331,8 @@ def bench_compression(folder):
     if any(b <= a for a, b in zip(inputs, inputs[1:])):
         raise MeasureError("source amplitudes do not rise step by step")
     out_1db = one_db_point(inputs, outputs)
-    # the deck skips amplitudes that only the reference and the pair around 1 dB would not need, so
-    # that pair must be close enough to interpolate between
+    # the deck runs no amplitude between the reference and 24 mV, so the pair around 1 dB must come
+    # after the reference's neighbour and lie close enough to interpolate between
     drops = [20 * math.log10((outputs[0] / inputs[0]) / (b / a)) for a, b in zip(inputs, outputs)]
     crossing = next(k for k in range(1, index) if drops[k] >= 1)
     if crossing < 2 or inputs[crossing] / inputs[crossing - 1] > 1.6:
