@@ -523,15 +523,17 @@ Verification cost
 
 A whole ``.ci/run`` on a clean clone of commit a2fd7bd took 4 minutes 19 seconds of wall time and
 1328 s of user and 88 s of system CPU time (23.6 CPU-minutes) on 8 cores, with an empty home. On the
-same machine whole runs of commit 55554c4, the design before the cost work, took 4391 and 4380 s
-(73 CPU-minutes, 13 minutes 22 to 53 seconds), so a run now costs 32.3 % of it, within the budget
-of 37 % of 55554c4 on one machine (80 CPU-minutes where 55554c4 took 195 to 240), about 1620 s
-here. Runs of one design spread widely: single benches moved by up to half between whole runs, and
-four whole runs of 2d5d440 to 1d6ddcd, which changed only documents, a test and a comment after
-2d5d440, took 1558, 1601, 1672 and 1786 s (35.5 to 40.8 %). At 2d5d440 the budget was therefore
-met in some runs and missed in others; a2fd7bd leaves about 13 % of margin under it. The way there:
+same machine whole runs of commit 55554c4, the design before the cost work, had taken 4391 and
+4380 s earlier, so that run cost 32.3 % of 55554c4, within the budget of 37 % (80 CPU-minutes where
+55554c4 took 195 to 240). A second whole run, of aa3f575 (documents and a comment changed since
+a2fd7bd), took 4 minutes 57 seconds and 1669 s, and a run of 55554c4 started right after it took
+14 minutes 32 seconds and 4771 s, so that pair gives 35.0 %, within the budget as well. The
+machine's speed drifts by about 9 % over a day, and runs of one design spread further: single
+benches moved by up to half between whole runs (the chain at tt took 21.7 s in one and 31.4 s in
+the other), and four whole runs of the design of 2d5d440 took 1558 to 1786 s (35.5 to 40.8 % of
+4380 s), so that design met the budget in some runs and missed it in others. The way there:
 ac70a33 took 2232 s (50.8 %), a6de7ba 1733 s (39.5 %), the design of 2d5d440 1558 to 1786 s, and
-a2fd7bd 1416 s. The run was not timed on 2 cores.
+that of a2fd7bd 1416 and 1669 s. The run was not timed on 2 cores.
 
 The table gives each bench's time in the runs of 55554c4 and a2fd7bd from their run folders
 (``make run-costs``, ``sweeps/run_costs.py``), as the span from the first file written in a run's
@@ -757,22 +759,26 @@ iterations in all, showed this:
   starting the PNPs off each made some operating points faster and others slower (totals of 4528
   to 10146 iterations for the ten), and source stepping and the pseudo-transient start took 3.0 and
   1.9 times the iterations on the temperature deck's six. Starting gmin stepping at once was among
-  those first trials, and its total was not told apart from the others'. Timed again at a2fd7bd on
-  whole decks (``option noopiter``, ``rusage totiter``), it cut every deck tried: the offset deck of
-  seed 3 from 2096 to 1591 iterations at ss_cold, 1345 to 996 at ff_hot, 1099 to 779 at ss_hot and
-  2586 to 1957 at ff_cold, the offset deck's five analyses at tt from 3049 to 2533, and the CMFB
-  loop deck at tt from 2430 to 2074, with every printed figure equal. The 100 iterations of plain
-  Newton that it skips fail at nearly every operating point, so they were spent for nothing. Every
+  those first trials, and its total was not told apart from the others'. Timed again at a2fd7bd
+  (``option noopiter``, ``rusage totiter``, with the sign-off's start-up file) on 21 decks of the
+  run of 1d6ddcd, the linearity, temperature, ac, CMFB loop, carry and noise decks and the offset
+  deck of seed 7 at tt, ss_cold and ff_hot, it took 51536 iterations against 56050 (8 % fewer),
+  fewer in 14 decks and more in 7, with every printed figure equal. The 100 iterations of plain
+  Newton that it skips fail at nearly every operating point, and the gmin stepping that follows
+  takes a path of its own each time, so the saving is smaller than those 100. Every
   configuration now sets ``noopiter`` beside ``reltol``; in the whole run of a2fd7bd every row's
-  figure equals that of 1d6ddcd except the chain's range at ss_cold, 0.0001 dB lower.
-- Near a solution Newton holds for small steps of the supply and not for steps of the word or the
-  input. A ``dc`` sweep of the supply from 1.8 V in 0.1 mV steps at tt (the offset deck's netlist,
-  ``rusage totiter``) fell back to gmin stepping at its first step after the operating point and
-  then took 2 iterations a step: ten more steps cost 20 iterations. The earlier reading of the same
-  sweep, that every step fell back, was wrong; the log's two gmin notes came from the operating
-  point and the first step. A sweep of the word from 0 to 63 in single codes fell back at 37 of
-  its 64 steps (36 s), and a sweep of the input in 5 mV steps at code 0 in the model bench's
-  characterisation at every step (4838 iterations for 13 points), so the decks keep their separate
+  figure equals that of 1d6ddcd except the chain's range at ss_cold, 0.0001 dB lower. The gmin
+  factor, tried at 15, 20, 30, 50 and 100 with ``noopiter`` on the same decks, gave totals of
+  43645 to 53784 with no factor lowest at every deck, so it stays at ngspice's default.
+- Newton fails near a solution too. A ``dc`` sweep of the supply from 1.8 V in 0.1 mV steps at tt
+  (the offset deck's netlist, ``rusage totiter``) needed gmin stepping again at each step after the
+  first (about 600 iterations a step), and with ngspice's limit of 50 iterations for a sweep point
+  raised to 200 each step still failed; only at 1000 did some converge. Without the start-up file
+  that sets ``ngbehavior=hsa``, the same sweep fell back only at its first step and then took 2
+  iterations a step, a lead that was not followed further here. A sweep of the word from 0 to 63
+  in single codes fell back at every step (43549 iterations, 57 s), and a sweep of the input in
+  5 mV steps at code 0 in the model bench's characterisation at every step too (4838 iterations
+  for 13 points), so the decks keep their separate
   operating points. The converter alone on ideal
   sources (vgp, i_converter, the DAC currents and itail) steps in a few iterations. With the core,
   the buffer and the input stage replaced by ideal loads, bias, PTAT source, DAC and converter
@@ -783,8 +789,8 @@ iterations in all, showed this:
   rather than removing it.
 - A nodeset helps only the condition that it was taken at. The 148 node voltages of the top cell
   that ``wrnodev`` wrote after the offset deck's operating point at tt, read back as a nodeset,
-  brought the same operating point in 9 iterations and the code-63 analysis with no DC in 10, but
-  code 0, -40 C and 125 C each took 500 to 720 iterations, as without it. ngspice reads
+  brought the same operating point in 10 iterations and the code-63 analysis with no DC in 11, but
+  code 0, -40 C and 125 C took 300 to 720 iterations each, as without it. ngspice reads
   nodesets with the netlist, and the decks change the word and the temperature between analyses.
 
 A deck cannot tell its corner before it has solved, benches share no results and nodesets cannot
@@ -894,7 +900,7 @@ at tt, at 60 C and 1.7 V and at -40 C, in 1.9 s. The model's unit tests went fro
 of a2fd7bd, the model bench 144 s and model_corner 71 s (and 75 s as the bit-2 fault), and the
 transients (chain, start-up, compression) 187 s. Nearly all of it is operating points solved by gmin
 stepping and netlist reads, about 1.6 s a run. The 24 dB mode adds about 0.8 of a run on the plan's
-estimate, which would bring a whole run near 2550 s here against the plan's 150 CPU-minutes where
+estimate, which would bring a whole run near 2550 to 3000 s here against the plan's 150 CPU-minutes where
 55554c4 took 195 to 240 (about 2740 to 3380 s here), so it must be timed as it is built.
 
 Earlier whole runs, on other machines than the two above, took about 20 CPU-minutes on the

@@ -326,7 +326,8 @@ so those cases name the runs that will cover them.
        the plain Newton that fails (``noopiter``), about 100 iterations of 400 to 700
        (design notes, Verification cost).
      - whole ``.ci/run`` of a2fd7bd timed with ``/usr/bin/time`` against runs of 55554c4 on
-       the same machine, 32.3 % of it, within the 37 % budget; four runs of the design of
+       the same machine, 32.3 % of it, and of aa3f575 (the same design), 35.0 % of a run of
+       55554c4 made right after it, both within the 37 % budget; four runs of the design of
        2d5d440 took 35.5 to 40.8 %, within it in two and over it in two
        (design notes, Verification cost); ``make run-costs``
    * - F2
@@ -413,6 +414,6 @@ so those cases name the runs that will cover them.
        CPU, so a 100 CPU-minute one-mode run would grow to about 180.
      - medium
      - A one-mode budget of 80 CPU-minutes where 55554c4 took 195 to 240, that is 37 % of
-       55554c4 on the same machine. The one-mode run of a2fd7bd costs 32.3 % of 55554c4; the
-       24 dB mode is timed as it is built.
+       55554c4 on the same machine. The one-mode runs of a2fd7bd and aa3f575 cost 32.3 and
+       35.0 % of 55554c4; the 24 dB mode is timed as it is built.
      - whole ``.ci/run`` timed (design notes, Verification cost)

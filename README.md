@@ -88,10 +88,11 @@ that remain. The range drift under mismatch is analysed in `sweeps/drift_sensiti
 
 The whole `.ci/run` of a2fd7bd took 4 minutes 19 seconds of wall time and 1416 s of user and
 system CPU time (23.6 CPU-minutes) on 8 cores, against 4380 to 4391 s (73 CPU-minutes) for commit
-55554c4 on the same machine, that is 32.3 % of it, within the 37 % that the plan budgets. Whole
-runs of one design spread by about 7 % either way: the design of 2d5d440 took 1558 to 1786 s
-(35.5 to 40.8 %) in four runs. The run was not timed on 2 cores. The cost of each bench is in the
-design notes (Verification cost).
+55554c4 on the same machine earlier, that is 32.3 % of it, within the 37 % that the plan budgets. A
+second run of the same design, of aa3f575, took 1669 s against 4771 s for 55554c4 run right after
+it, 35.0 %. Runs of one design spread by about 7 % either way, and the machine's speed drifts: the
+design of 2d5d440 took 1558 to 1786 s (35.5 to 40.8 % of 4380 s) in four runs. The run was not
+timed on 2 cores. The cost of each bench is in the design notes (Verification cost).
 
 ## Layout
 
