@@ -898,12 +898,13 @@ at tt, at 60 C and 1.7 V and at -40 C, in 1.9 s. The model's unit tests went fro
 
 **What is left.** The rows with samples take 569 s of the 1355 s that the benches take in the run
 of a2fd7bd, the model bench 144 s and model_corner 71 s (and 75 s as the bit-2 fault), and the
-transients (chain, start-up, compression) 187 s. Nearly all of it is operating points solved by gmin
-stepping and netlist reads, about 1.6 s a run. The 24 dB mode adds about 0.8 of a run on the plan's
-estimate, which would bring a whole run near 2550 to 3000 s here against the plan's 150 CPU-minutes where
-55554c4 took 195 to 240 (about 2740 to 3380 s here), so it must be timed as it is built.
+transients (chain, start-up, compression) 187 s. Nearly all of it is operating points solved by
+gmin stepping and netlist reads, about 1.6 s a run. The 24 dB mode adds about 0.8 of a run on the
+plan's estimate, which would bring a whole run near 2550 to 3000 s here against the plan's 150
+CPU-minutes where 55554c4 took 195 to 240 (about 2740 to 3380 s here), so it must be timed as it is
+built.
 
-Earlier whole runs, on other machines than the two above, took about 20 CPU-minutes on the
+Earlier whole runs, on other machines than this one, took about 20 CPU-minutes on the
 schematic, 115 with both cells extracted (26b80d8), 150 with the model bench (3588251), and 240 and
 195 with the main job, the Verilator build, the transistors' compression and the wake window
 (1d6b18a and db55caa, 41 minutes 40 seconds and 33 minutes 33 seconds on 8 cores).
