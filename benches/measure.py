@@ -185,8 +185,11 @@ def fundamental(time, signal, frequency, start, stop):
     return 2 * math.hypot(real, imag) / span
 
 
-def one_db_point(input_amplitudes, output_amplitudes):
-    """Output amplitude where the gain has fallen 1 dB below that of the smallest input."""
+def one_db_point(input_amplitudes, output_amplitudes, max_step=None):
+    """Output amplitude where the gain has fallen 1 dB below that of the smallest input.
+
+    With max_step, the two amplitudes around 1 dB must both lie above the smallest and within that
+    ratio of each other, for a deck that runs no amplitudes between its reference and the rest."""
     pairs = sorted(zip(input_amplitudes, output_amplitudes))
     if len(pairs) < 3:
         raise MeasureError("compression needs three or more amplitudes")
@@ -196,6 +199,9 @@ def one_db_point(input_amplitudes, output_amplitudes):
     drops = [reference - 20 * math.log10(b / a) for a, b in pairs]
     for k in range(1, len(pairs)):
         if drops[k] >= 1:
+            if max_step is not None and (k < 2 or pairs[k][0] / pairs[k - 1][0] > max_step):
+                raise MeasureError(f"the 1 dB point lies between {pairs[k - 1][0]:.3g} and {pairs[k][0]:.3g} V, "
+                                   "too far apart or at the reference")
             share = (1 - drops[k - 1]) / (drops[k] - drops[k - 1])
             log_in = math.log(pairs[k - 1][0]) + share * (math.log(pairs[k][0]) - math.log(pairs[k - 1][0]))
             amplitude_in = math.exp(log_in)
@@ -330,14 +336,9 @@ def bench_compression(folder):
         raise MeasureError(f"compression_{index} is missing but {sorted(stray)[0]} is there")
     if any(b <= a for a, b in zip(inputs, inputs[1:])):
         raise MeasureError("source amplitudes do not rise step by step")
-    out_1db = one_db_point(inputs, outputs)
     # the deck runs no amplitude between the reference and 24 mV, so the pair around 1 dB must come
     # after the reference's neighbour and lie close enough to interpolate between
-    drops = [20 * math.log10((outputs[0] / inputs[0]) / (b / a)) for a, b in zip(inputs, outputs)]
-    crossing = next(k for k in range(1, index) if drops[k] >= 1)
-    if crossing < 2 or inputs[crossing] / inputs[crossing - 1] > 1.6:
-        raise MeasureError(f"the 1 dB point lies between {inputs[crossing - 1]:.3g} and {inputs[crossing]:.3g} V, "
-                           "too far apart or at the reference")
+    out_1db = one_db_point(inputs, outputs, max_step=1.6)
     return {
         "p1db_mvpp": 2000 * out_1db,
         "small_signal_gain_db": 20 * math.log10(outputs[0] / inputs[0]),

@@ -214,6 +214,18 @@ class SignalTest(Folder):
         self.assertAlmostEqual(measure.one_db_point(inputs, outputs) / expected, 1, delta=0.01)
         self.assertAlmostEqual(measure.one_db_point(inputs[::-1], outputs[::-1]) / expected, 1, delta=0.01)
 
+    def test_one_db_point_step_bound(self):
+        # the same limiter: the pair around 1 dB passes within the bound and fails beyond it or at the reference
+        gain, knee = 10.0, 0.1
+        law = lambda xs: [gain * x / math.sqrt(1 + (x / knee) ** 2) for x in xs]
+        close = [0.001, 0.04, 0.05, 0.06, 0.07]
+        self.assertAlmostEqual(measure.one_db_point(close, law(close), max_step=1.6),
+                               measure.one_db_point(close, law(close)), places=12)
+        for inputs in ([0.001, 0.002, 0.2], [0.001, 0.06, 0.07]):
+            measure.one_db_point(inputs, law(inputs))
+            with self.subTest(inputs=inputs), self.assertRaises(measure.MeasureError):
+                measure.one_db_point(inputs, law(inputs), max_step=1.6)
+
     def test_no_compression_fails(self):
         inputs = [0.001 * 2 ** k for k in range(6)]
         with self.assertRaises(measure.MeasureError):
@@ -321,13 +333,17 @@ class SignalTest(Folder):
         self.assertAlmostEqual(figures["settle_us"], 2 + 0.5 * math.log(100) - 0.01, delta=0.03)
         self.assertAlmostEqual(figures["ptat_drop_mv"], 60, delta=0.01)
 
-    def test_compression_bench(self):
-        gain, knee = 10.0, 0.05
-        for index, amplitude in enumerate([0.004 * 1.4 ** k for k in range(12)]):
+    def write_compression(self, amplitudes, gain, knee):
+        """Numbered tone files of a soft limiter, as the compression deck writes them."""
+        time = [k * 0.25e-9 for k in range(2401)]
+        for index, amplitude in enumerate(amplitudes):
             output = gain * amplitude / math.sqrt(1 + (amplitude / knee) ** 2)
-            time = [k * 0.25e-9 for k in range(2401)]
             rows = [[t, amplitude * math.sin(2 * math.pi * 10e6 * t), t, output * math.sin(2 * math.pi * 10e6 * t)] for t in time]
             write(os.path.join(self.folder, f"compression_{index}"), rows)
+
+    def test_compression_bench(self):
+        gain, knee = 10.0, 0.05
+        self.write_compression([0.004 * 1.4 ** k for k in range(12)], gain, knee)
         figures = measure.bench_compression(self.folder)
         expected = 2000 * gain * knee * math.sqrt(10 ** 0.1 - 1) * 10 ** (-1 / 20)
         self.assertAlmostEqual(figures["p1db_mvpp"] / expected, 1, delta=0.02)
@@ -346,17 +362,11 @@ class SignalTest(Folder):
         with self.assertRaises(measure.MeasureError):
             measure.bench_compression(self.folder)
 
-
     def test_compression_pair_far_apart_fails(self):
-        gain, knee = 10.0, 0.05
         for amplitudes in ([0.004, 0.006, 0.2], [0.004, 0.2, 0.25]):
             for name in os.listdir(self.folder):
                 os.remove(os.path.join(self.folder, name))
-            for index, amplitude in enumerate(amplitudes):
-                output = gain * amplitude / math.sqrt(1 + (amplitude / knee) ** 2)
-                time = [k * 0.25e-9 for k in range(2401)]
-                rows = [[t, amplitude * math.sin(2 * math.pi * 10e6 * t), t, output * math.sin(2 * math.pi * 10e6 * t)] for t in time]
-                write(os.path.join(self.folder, f"compression_{index}"), rows)
+            self.write_compression(amplitudes, 10.0, 0.05)
             with self.subTest(amplitudes=amplitudes), self.assertRaises(measure.MeasureError):
                 measure.bench_compression(self.folder)
 
