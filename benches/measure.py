@@ -12,6 +12,7 @@ import sys
 
 LINEARITY_CODES = [0, 1, 2, 4, 8, 15, 16, 23, 24, 31, 32, 40, 47, 48, 56, 63]
 LOOP_CODES = [0, 63]
+WAKE_CODES = [0, 32, 63]
 TONE_HZ = 10e6
 
 
@@ -249,7 +250,7 @@ def wakeup(time, signal, frequency, release, settled_start, settled_stop, tolera
     levels = [20 * math.log10(a / settled) if a > 0 else -math.inf for a in amplitudes]
     outside = [k for k, level in enumerate(levels) if abs(level) > tolerance_db]
     if any(centres[k] > settled_start for k in outside):
-        raise MeasureError("the tone is not settled in the window before the code step")
+        raise MeasureError(f"the tone is not within {tolerance_db:g} dB of its settled amplitude in the settled window")
     peak = max(levels)
     if not outside:
         return 0.0, peak
@@ -262,6 +263,29 @@ def wakeup(time, signal, frequency, release, settled_start, settled_stop, tolera
         share = (levels[k] - edge) / (levels[k] - levels[k + 1])
         crossing = centres[k] + share * (centres[k + 1] - centres[k])
     return crossing - release, peak
+
+
+def common_mode_settling(time, signal, start, settled_start, settled_stop, tolerance=0.01):
+    """Time from start until the signal stays within tolerance (V) of its mean over the settled window."""
+    final = window_mean(time, signal, settled_start, settled_stop)
+    if any(abs(y - final) > tolerance for t, y in zip(time, signal) if settled_start <= t <= settled_stop):
+        raise MeasureError(f"the common mode moves more than {1000 * tolerance:g} mV from its mean in the settled window")
+    outside = [k for k, (t, y) in enumerate(zip(time, signal)) if start <= t <= settled_stop and abs(y - final) > tolerance]
+    if not outside:
+        return 0.0
+    k = outside[-1]
+    edge = final + math.copysign(tolerance, signal[k] - final)
+    share = (signal[k] - edge) / (signal[k] - signal[k + 1])
+    return time[k] + share * (time[k + 1] - time[k]) - start
+
+
+def rising_edge(time, signal, level):
+    """First time the signal rises through level."""
+    for k in range(1, len(time)):
+        if signal[k - 1] < level <= signal[k]:
+            share = (level - signal[k - 1]) / (signal[k] - signal[k - 1])
+            return time[k - 1] + share * (time[k] - time[k - 1])
+    raise MeasureError(f"the signal never rises through {level:.3g}")
 
 
 def window_mean(time, signal, start, stop):
@@ -346,6 +370,42 @@ def bench_compression(folder):
     }
 
 
+def wake_figures(time, out, cm, start, settled_start, settled_stop):
+    """Tone wake-up time and peak, and common-mode settling time, all from start, in us and dB."""
+    if start > settled_start - 10 / TONE_HZ:
+        raise MeasureError("the wake-up starts too close to the settled window")
+    wake_time, peak = wakeup(time, out, TONE_HZ, start, settled_start, settled_stop)
+    cm_time = common_mode_settling(time, cm, start, settled_start, settled_stop)
+    return 1e6 * wake_time, peak, 1e6 * cm_time
+
+
+def wake_run(folder, code):
+    """A run of its own that wakes at one code, settled over its last ten periods."""
+    name = f"wake_{code}.dat"
+    time, out, cm, pd, word = read_real(os.path.join(folder, name), 4)
+    try:
+        if any(abs(value - code) > 0.1 for value in word):
+            raise MeasureError(f"the gain word is not {code}")
+        release = falling_edge(time, pd)
+        return wake_figures(time, out, cm, release, time[-1] - 10 / TONE_HZ, time[-1])
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}")
+
+
+def powerup_run(folder):
+    """Power-up with pd held low, timed from the supply's 90 % point since there is no release."""
+    time, out, cm, supply, pd = read_real(os.path.join(folder, "powerup.dat"), 4)
+    try:
+        if max(pd) > 0.1:
+            raise MeasureError("pd is not held low")
+        if supply[-1] <= 0.5:
+            raise MeasureError("the supply never comes up")
+        start = rising_edge(time, supply, 0.9 * supply[-1])
+        return wake_figures(time, out, cm, start, time[-1] - 10 / TONE_HZ, time[-1])
+    except MeasureError as error:
+        raise MeasureError(f"powerup.dat: {error}")
+
+
 def bench_chain(folder):
     time, out, cm, msb, pd = read_real(os.path.join(folder, "chain.dat"), 4)
     high_level = max(msb)
@@ -361,7 +421,10 @@ def bench_chain(folder):
     high = fundamental(time, out, TONE_HZ, stop - 10 * period, stop)
     if low <= 0 or high <= 0:
         raise MeasureError("no tone at the output")
-    wakeup_time, wakeup_peak = wakeup(time, out, TONE_HZ, release, step - 10 * period, step)
+    try:
+        wake = {0: wake_figures(time, out, cm, release, step - 10 * period, step)}
+    except MeasureError as error:
+        raise MeasureError(f"chain.dat: {error}")
     # ringing: amplitude of each period after the step, against the settled amplitude
     peaks = []
     t = step + period
@@ -374,16 +437,30 @@ def bench_chain(folder):
     cm_final = window_mean(time, cm, stop - 10 * period, stop)
     cm_before = window_mean(time, cm, step - 10 * period, step)
     cm_excursion = max(abs(y - cm_final) for x, y in zip(time, cm) if x >= step)
-    return {
+    figures = {
         "range_db": 20 * math.log10(high / low),
         "output_code0_mv": 1000 * low,
         "output_code63_mv": 1000 * high,
         "step_overshoot_pct": 100 * overshoot,
         "step_cm_excursion_mv": 1000 * cm_excursion,
         "cm_shift_mv": 1000 * (cm_final - cm_before),
-        "wakeup_us": 1e6 * wakeup_time,
-        "wakeup_peak_db": wakeup_peak,
     }
+
+    for code in WAKE_CODES[1:]:
+        wake[code] = wake_run(folder, code)
+    for code in WAKE_CODES:
+        wake_time, peak, cm_time = wake[code]
+        figures[f"wakeup_{code}_us"] = wake_time
+        figures[f"wakeup_{code}_peak_db"] = peak
+        figures[f"wakeup_{code}_cm_us"] = cm_time
+    figures["wakeup_us"] = max(wake[code][0] for code in WAKE_CODES)
+    figures["wakeup_peak_db"] = max(wake[code][1] for code in WAKE_CODES)
+    figures["wakeup_cm_us"] = max(wake[code][2] for code in WAKE_CODES)
+    wake_time, peak, cm_time = powerup_run(folder)
+    figures["powerup_wakeup_us"] = wake_time
+    figures["powerup_peak_db"] = peak
+    figures["powerup_cm_us"] = cm_time
+    return figures
 
 
 def bench_startup(folder):

@@ -1,13 +1,13 @@
 * scalvo with each loop broken at its block's ports and joined through a probe
 .subckt scalvo vdd vss inp inn outp outn ibias pd g5 g4 g3 g2 g1 g0
 
-xbias vdd vss ibias pd pd_b i_ptat i_converter i_core i_buffer ip_core vgc wake wake_b bias
+xbias vdd vss ibias pd pd_b i_ptat i_converter i_core i_buffer ip_core vgp dac_out dac_dump vgc wake wake_b bias
 xptat vdd vss pd pd_b i_ptat vgp_drive vgp ip_input ip_core wake wake_b ptat_source
 xdac vdd vss vgp g5 g4 g3 g2 g1 g0 dac_out dac_dump gain_dac
 xconv vdd vss pd_b vgp i_converter dac_out dac_dump itail vgc_drive vgc wake wake_b exponential_converter
 xin vdd vss ip_input inp inn in_outp in_outn input_stage
 xcore vdd vss pd_b i_core ip_core itail vgc trim_drive trim_gate in_outp in_outn core_outp core_outn gain_core
-xbuf vdd vss i_buffer core_outp core_outn outp outn output_buffer
+xbuf vdd vss i_buffer core_outp core_outn outp outn pd wake wake_b output_buffer
 
 * tian probes, one per loop, each a 0 v source in series and a 0 a source in shunt
 Vptat_loop vgp vgp_drive 0

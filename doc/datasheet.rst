@@ -78,19 +78,57 @@ Power-down and wake-up
 ----------------------
 
 With pd high every gate line is clamped, the 20 uA bias is sunk inside the bias block, and no
-branch draws current from vdd. The supply current is then 1.5 uA at tt and 7.9 uA at the fast
+branch draws current from vdd. The supply current is then 1.8 uA at tt and 9.06 uA at the fast
 corners, both at 125 C, against the stretch limit of 10 uA.
 
-When pd is released, a wake window of about 1.1 us opens in the bias block. Inside it the
-converter's two emitters and the PTAT loop's two OTA inputs are each tied together, both OTA
-mirrors are tied to their outputs, and replicas preset vgc to its code-0 level and vgp near its
-cold level. The loops close when the window ends, and the replicas then draw no current. The
-code-0 tone rises at most 0.09 dB over its settled amplitude at tt and 3.18 dB at ss_cold (18.7 dB
-before the window was added), and is within 1 dB of it 3.10 us after the release at tt and 4.22 us
-at ss_hot. Both figures miss their rows (1 dB and 2 us), which stay open in the tables above. At
-the hot corners vgp is held above its settled level in the window, and the PTAT loop takes about
-2 us to pull it in afterwards. These figures are from the ``chain`` bench in the run that the
-tables name.
+When pd is released, a wake window of 1.2 to 1.65 us (1.43 us at tt) opens in the bias block.
+Inside it the converter's two emitters and the PTAT loop's two OTA inputs are each tied together,
+both OTA mirrors are tied to their outputs, a small replica of the PTAT loop presets vgp, and vgc
+is preset first at its code-0 level and then, from a replica of the converter on the DAC's taps,
+at the level of the gain word. The output buffer's high-pass nodes are held on their return. The
+loops close when the window ends, and the presets then draw no current. A window also opens at
+power-up with pd held low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Wake-up, worst of codes 0, 32 and 63 (us)
+     - Peak over the settled tone (dB)
+     - Output common mode within 10 mV (us)
+     - Power-up with pd low: wake-up (us), peak (dB), common mode (us)
+   * - tt
+     - 1.76
+     - 0.67
+     - 1.73
+     - 0.67, 2.13, 1.10
+   * - ss_cold
+     - 1.98
+     - 0.75
+     - 2.73
+     - 1.20, 3.44, 2.33
+   * - ss_hot
+     - 2.29
+     - 0.52
+     - 1.72
+     - 0.87, 0.50, 1.41
+   * - ff_cold
+     - 1.46
+     - 1.14
+     - 1.73
+     - 1.08, 5.63, 0.81
+   * - ff_hot
+     - 1.90
+     - 1.59
+     - 1.49
+     - 1.18, 1.84, 1.97
+
+The limits are 2 us, 1 dB and 2 us. The wake-up misses at ss_hot, where the converter still
+settles code 63 after the window, the peak misses at code 0 at ff_hot and ff_cold, where vgp sits
+under its level in the window, and the common mode misses at ss_cold, where the core's common mode
+still moves after the window. These rows stand out of reach in the tables above. No row judges the
+power-up figures. The figures are from the ``chain`` bench in the run that the tables name, with
+the drawn converter extracted.
 
 Area
 ----
@@ -126,20 +164,21 @@ part is a mismatch statistic. A system simulation should be run at both ends of 
 
 The model's compression comes from a tanh fitted to the DC transfer of the input stage and core.
 The ``model`` bench prints it beside the transistors' 1 dB compression at the same corner (code 63,
-10 MHz, differential output). With the drawn cells extracted, the model reads 758.2 mVpp against
-788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold, so it compresses about
+10 MHz, differential output). With the drawn cells extracted, the model reads 757.2 mVpp against
+787.2 mVpp on transistors at tt, and 603.8 against 636.3 mVpp at ss_cold, so it compresses about
 4 to 5 % lower than the part. These figures come from the run that the tables name.
 
 Open rows
 ---------
 
-Four rows are open in the run that the tables name. The change in gain range from -40 to 125 C
-under mismatch (mean + 3 sigma of 30 seeds, at most 0.5 dB) is 0.54 dB at ss_cold. Without
-mismatch the change runs from +0.32 dB at ss_cold through +0.14 dB at tt to -0.25 dB at the ff
-corners, and no sizing knob closes that spread. Five attempts are recorded in the design notes.
-The wake-up takes 4.22 us at ss_hot against 2 us, and the tone peaks 3.18 dB over its settled
-amplitude at ss_cold against 1 dB (Power-down and wake-up above). The 24 dB mode is not built,
-so its range row is not measured. Every other row is met.
+Five rows are open in the run that the tables name. The change in gain range from -40 to 125 C
+under mismatch (mean + 3 sigma of 30 seeds, at most 0.5 dB) is 0.58 dB at ss_cold. Without
+mismatch the change runs from +0.32 dB at ss_cold through +0.13 dB at tt to -0.26 dB at the ff
+corners, and no sizing knob closes that spread. The wake-up takes 2.29 us at ss_hot against 2 us,
+the tone peaks 1.59 dB over its settled amplitude at ff_hot against 1 dB, and the output common
+mode settles in 2.73 us at ss_cold against 2 us (Power-down and wake-up above). These four rows
+stand out of reach after their recorded attempts. The 24 dB mode is not built, so its range row is
+not measured. Every other row is met.
 
 Changes from the BiCMOS original
 --------------------------------

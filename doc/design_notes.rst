@@ -415,27 +415,41 @@ Each attempt below ran on the schematic in a private copy of the chain bench at 
 
 Each one buys its drop in peak with a longer wake-up or a slower code step, so none was kept.
 
-**Wake window.** The burst is now mended at its causes by a window that opens at the pd release.
+**Wake window.** The burst is mended at its causes by a window that opens at the pd release.
 ``bias`` holds a 0.9 pF MIM timer at 0 V in power-down. From the release a small copy of its
 10 uA line (about 0.6 uA) charges it, and ``wake`` stays high until the timer passes the
-threshold of a NOR gate that also takes pd, about 1.1 us at tt. While ``wake`` is high:
+threshold of a NOR gate that also takes pd, 1.2 to 1.65 us over the corners (1.4 us at tt). While
+``wake`` is high:
 
 - the converter's two emitters are tied by an NMOS, and its OTA mirror is tied to vgc, so both
   emitters charge as one node, the OTA sees no error, and its pair cannot drag vgc as it turns on
-- ``bias`` holds vgc at its code-0 level from a replica of twenty forcing units fed by two
-  fingers of the core's PTAT diode (5 uA at 27 C, the code-0 density), which also slews vgc down
-  from vdd
-- the PTAT loop's OTA inputs (ptat_e1 and ptat_r) are tied and its mirror is tied to vgp, and vgp
-  is held by a replica of eleven PTAT units on a constant 5 uA from the i_ptat diode, near its
-  cold level
-- the PTAT kick lets go at a larger branch current (sense sink 1:32 of the diode) and its start
-  device is l = 2 um, so it takes vgp less far past its level.
+- the PTAT loop's OTA inputs (ptat_e1 and ptat_r) are tied and its mirror is tied to vgp, its
+  start-up kick is held off, and a small delta-VBE replica loop at the unit density sets
+  vgp_target, which a PMOS-input follower (60 uA) copies onto vgp
+- ``bias`` presets vgc in two parts. Early in the window twenty forcing units with their gates on
+  vgc are compared with two fingers of the core's PTAT diode (the code-0 density). Their drains
+  are held by an NMOS diode near the converter's emitter level, because a diode-connected replica
+  at V_SD = V_SG sets vgc about 30 mV low through the short devices' drain-induced barrier
+  lowering. A second threshold on the timer (``late``, 0.7 to 1.1 us into the window) hands the
+  node over to a replica converter: a PTAT unit on two PNPs with their bases on dac_out, and two
+  forcing units on two PNPs with their bases on dac_dump, compared by a degenerated pair, so the
+  preset follows the word. Both parts sense vgc itself and drive it through an 80 uA NMOS-input
+  follower and a wide lvt pass, because the converter OTA sinks or sources a few uA on vgc in the
+  window and a follower offset would otherwise stand in vgc.
+- each of the output buffer's follower gates returns to vb through 30 kohm instead of 200 kohm,
+  so the core's common-mode movement after the release does not ride on the high-pass.
 
 Every switch is in a gate line or between two nodes that the loop brings to one voltage, the
-replicas draw current only inside the window, and vgc and vgp stay clamped to vdd in power-down,
-so the supply current with pd high is 7.9 uA at ff and 125 C (was 7.7 uA). The window needs no
-current once it has closed, and with pd low from power-up the timer starts empty, so no window
-opens and the start-up is the kick's alone.
+replicas draw current only inside the window, and vgc and vgp stay clamped to vdd in power-down.
+The new switches and logic in ``bias`` are l = 0.5 um, because at l = 0.15 um each inverter and
+switch leaked about 0.2 uA at ff and 125 C, so the supply current with pd high is 9.06 uA there.
+
+With pd low from power-up the timer also starts empty, so a window opens then too, as at a pd
+release. The chain bench powers up with pd held low at code 0 and prints the three wake-up figures
+for it, timed from the supply's 90 % point (powerup_wakeup_us, powerup_peak_db, powerup_cm_us). In
+the whole run of this change they are 0.67 us, 2.13 dB and 1.10 us at tt, 1.20 us, 3.44 dB and
+2.33 us at ss_cold, 0.87 us, 0.50 dB and 1.41 us at ss_hot, 1.08 us, 5.63 dB and 0.81 us at ff_cold,
+and 1.18 us, 1.84 dB and 1.97 us at ff_hot. No row judges them.
 
 The design failures met on the way:
 
@@ -517,6 +531,126 @@ about 2 us to pull it in while the tone sits 3 to 8 dB low. At the cold corners 
 still takes vgp under its level before the preset can hold it, and the tone rises 2.5 to 3.4 dB.
 A preset whose current follows temperature, or a kick that the preset can stop, is the next step.
 The rows stay in ``signoff/pending`` with these figures.
+
+**Every code and the common mode.** The wake-up is now taken at codes 0, 32 and 63, because a radio
+wakes Scalvo at whatever word its gain control left, and the rows judge the worst of the three.
+The chain bench also prints the time after the release at which the output common mode stays
+within 10 mV of its settled value, which the project row ``wakeup_cm`` holds to 2 us. Three more
+attempts were made. Attempt 4 replaced the constant vgp preset by the replica loop and its
+follower. Attempt 5, as built, adds the two-part vgc preset, the vgc follower and the buffer's hold.
+Attempt 6 tried the variants listed below on top of attempt 5, and none was kept. Attempt 4 ran in
+a private copy of the chain bench on the schematic (release at 1.5 us); attempt 5 ran in the
+whole ``signoff run signoff/scalvo.toml`` of this change with the drawn converter extracted; attempt 6's first line
+is the converter OTA at twice its tail in the same ``signoff sim``. Each cell gives the worst of the
+three codes as wakeup_us, wakeup_peak_db and wakeup_cm_us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - ff_hot
+   * - 4: vgp from a replica loop and follower, kick held off in the window
+     - 1.87, 3.29, —
+     - 3.30, 1.59, —
+     - 2.50, 2.68, —
+     - 1.52, 4.10, —
+     - 2.03, 3.72, —
+   * - 4 with the buffer's hold
+     - 1.85, 3.91, 2.03
+     - 2.19, 0.97, 4.00
+     - 2.42, 2.90, 1.82
+     - 1.53, 4.86, 1.94
+     - 2.03, 3.78, 2.00
+   * - 5: vgc preset in two parts through a follower, buffer hold (as built)
+     - 1.76, 0.67, 1.73
+     - 1.98, 0.75, 2.73
+     - 2.29, 0.52, 1.72
+     - 1.46, 1.14, 1.73
+     - 1.90, 1.59, 1.49
+   * - 6: attempt 5 with the converter OTA tail doubled
+     - 1.59, 0.82, 1.66
+     - 2.86, 1.29, 2.73
+     - 2.09, 0.55, 1.78
+     - 1.35, 0.98, 1.52
+     - transient stopped at its start
+
+Attempt 4's common mode settled 2.0 to 4.2 us after the release; no per-corner figure was kept.
+With the converter OTA's tail doubled, the converter loop's margin falls from 69 to 59 deg at code 0
+(``converter_loop`` on the private cells, five corners), and at ff_hot the chain's transient
+stopped at its first step, so the variant was not kept.
+Further variants of attempt 6 ran in the private wake deck on the schematic, on attempt 5 before
+its two leakage fixes (below), which that deck gives as 1.77, 0.47, 1.48 / 2.75, 1.03, 2.73 /
+2.34, 0.63, 1.78 / 1.45, 0.69, 1.52 / 2.29, 2.38, 1.85 at tt, ss_cold, ss_hot, ff_cold and ff_hot
+(attempt 5 as built: 1.69, 0.65, 1.72 / 1.97, 0.84, 2.73 / 2.28, 0.57, 1.72 / 1.46, 1.08, 1.72 /
+2.03, 1.58, 1.49):
+
+- the buffer's hold kept on past the window and released by a ramp: 1.93, 0.29, 1.46 /
+  2.02, 0.96, 2.12 / 2.59, 0.65, 1.79 / 1.55, 0.61, 1.25 / 2.29, 1.83, 1.63. The held tone sits
+  0.2 dB low, which delays codes 32 and 63.
+- a vgp follower with a pair of l = 2 um and a 100 uA tail: 2.04, 2.54, 1.46 / 1.98, 1.48, 2.12 /
+  2.36, 0.75, 1.79 / 1.83, 2.71, 1.30 / 2.69, 3.10, 1.96. Its offset falls from -30 to under 7 mV,
+  but it copies the replica loop's start-up dip onto vgp.
+- the replica loop's branches moved onto vgp, so that the loop would null the follower's offset:
+  the loop rang, with peaks of 8 to 16 dB.
+- the replica loop started by a kick limited to 5 uA, with its inputs and mirror tied until late,
+  and the faster follower: no dip, but vgp waits 25 mV over its level until late and then
+  converges at the loop's 0.3 MHz, and at ff_cold the later vgp moves the vgc preset into the
+  replica converter's take-over (peak 11.2 dB).
+
+Three attempts of this work leave three rows missed at some corners, and each stands out of reach
+with the records of attempts 4 to 6 (``doc/attempts/wakeup_4.txt`` to ``wakeup_6.txt``), printed
+as unmet with its best figure. ``wakeup_time`` is missed at ss_hot, because at code 63 the
+converter still settles for about 0.65 us (its crossover is near 0.37 MHz there) after a window of
+1.65 us. ``wakeup_peak`` is missed at code 0 at ff_hot (1.59 dB) and ff_cold (1.14 dB), because the
+vgp follower's offset (-22 to -30 mV at the ff corners, from a diode-connected input at
+V_SD = V_SG against its partner near 1 V) leaves vgp under its level through the window. ``wakeup_cm`` is missed at ss_cold, because the
+core's common mode still moves after the window while vgc and vgp take their last steps, and the
+buffer's high-pass returns it with 0.65 us. Removing the follower's offset together with the
+replica loop's start-up dip, and a converter loop that settles faster after a shorter window (a
+change to the drawn converter), are the remaining steps.
+
+The design failures met in this work:
+
+- The first vgc replica loop drove vgc directly and shared its node with the converter OTA, whose
+  tied mirror and tail put about 3 uA on vgc in the window, and its pass dropped another 10 mV; a
+  5T follower then stood 9 to 15 mV under its input. The replica loop senses vgc itself, so the
+  follower's offset and the pass's drop are inside it, and the pass is lvt and 96 um wide, because
+  a standard PMOS pass at vgc near 1 V and 1.62 V of supply dropped 70 to 100 mV at ss_cold.
+- With the replica's gates on vgc, the loop's node floated low in power-down and started the
+  window far under vgc's level (a 0.3 V dip of vgc 0.1 us after the release). It is reset to vdd outside the
+  window, and its sink and reset switch on preset_on, one inverter after wake_b, because a reset on
+  wake pulled it up before the pass had opened and lifted vgc 35 to 90 mV at the window's end.
+- The replica converter alone from the start of the window dived vgc up to 155 mV under its
+  level (peaks of 4.7 to 18 dB), because its output emitter starts uncharged while its reference
+  charges in 0.1 us. It takes over only late, from the node that the code-0 loop has set, and its
+  mirror runs from the start of the window behind a switch, since a pair switched on late pulled
+  the node down by 68 mV while its mirror charged.
+- The new switches and inverters at l = 0.15 um raised the supply current with pd high to
+  10.5 uA at ff and 125 C, over the 10 uA stretch row; at l = 0.5 um it is 9.2 uA, and 9.06 uA with the follower switches of the leakage fixes below.
+- Holding the vgc preset 0.15 to 0.38 us past the window, so that the converter OTA settled its
+  mirror while vgc was held, moved the step at the window's end rather than removing it, and the
+  PTAT loop rang after the window at ff_cold.
+- The vgp follower of attempt 4 had an lvt tail, which leaked into vgp through the pair at
+  125 C outside the window and moved the range's change from -40 to 125 C at ff_cold from
+  -0.25 to -0.47 dB. The first whole run of this work showed it, and a run of the commit before
+  attempt 4 confirmed the cause. The tail and its diode are standard Vt, which gives -0.26 dB.
+- The vgc follower's lvt loads leaked about 180 nA into vgc through the lvt pass at ff and 125 C
+  outside the window and lowered the hot gain by 0.5 dB at both ends of the range. A standard-Vt
+  switch in the loads' supply, open outside the window, leaves 3.5 nA.
+
+Two more runs outside CI, on the schematic in a private deck at ss_cold and ff_hot: a pd pulse of
+100 ns, 3.9 us after the first release at code 0, is followed by a wake-up of 1.53 us and 1.50 dB
+(ss_cold) and 1.68 us and 2.89 dB (ff_hot), and at code 63 by 2.06 us and 0.02 dB (ss_cold) and
+2.20 us and 0.24 dB (ff_hot), about as from a long power-down. The chain bench itself releases pd
+0.2 us after the supply reaches its level, at every corner. The window loops were checked in a
+private ac deck with wake held high in the previous attempt: the vgp replica loop has 63.3 to
+64.8 deg at 0.31 to 0.34 MHz and the vgp follower 90.5 to 98.2 deg at 1.2 to 1.7 MHz at the five
+corners; the vgc preset loops were not checked in ac, only in the wake transients at the five
+corners.
 
 Verification cost
 -----------------

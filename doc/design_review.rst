@@ -294,8 +294,8 @@ the distribution's Icarus 12, timed one run of every bench at tt, and made three
 64 codes at the five corners and at five points between them against the model, the bias current
 and the input common mode moved at three corners, and power-up with pd held low. It then read the
 plan of the wake-up, the range drift and the cost of a run, and added the cases F1 to F6 and V1 to
-V5. The wake-up and drift work (F2, F3, F5, V1 to V4) follows the cost work and is not built yet,
-so those cases name the runs that will cover them.
+V5. The wake-up and drift work that followed the cost work covers F2, F3, F5 and V1 to V4 as the
+table states.
 
 .. list-table::
    :header-rows: 1
@@ -336,17 +336,20 @@ so those cases name the runs that will cover them.
        8 uA tail (crossover near 160 kHz), and the cold kick takes vgp under its level before
        the preset holds it.
      - high
-     - The wake-up work that follows: a preset that follows the PTAT level, a tail raised after
-       the ties open, a window that ends on events with the timer as its longest, a kick that the
-       preset ends. Not built yet.
-     - ``chain`` (wakeup_time, wakeup_peak) at every corner
+     - vgp is preset from a small delta-VBE replica loop through a follower, and the start-up kick
+       is held off in the window. vgc is preset by a loop of forcing units whose drains sit at the
+       emitters' level and, late in the window, by a replica converter that follows the word; both
+       drive vgc through a follower. The worst wake-up is 2.29 us (ss_hot) and the worst peak
+       1.59 dB (ff_hot), and both rows stand out of reach after three attempts of this work, with
+       their records.
+     - ``chain`` (wakeup_time, wakeup_peak) at every corner and codes 0, 32 and 63
    * - F3
      - The range drift under mismatch is 0.543 dB at ss_cold against 0.5 dB. The nominal spread
        (+0.32 to -0.25 dB) is centred, no sizing knob closes it, and the mismatch comes from
        the exponent.
      - medium
-     - The drift work that follows records the row as out of reach on the analysis of V4, with
-       its five attempts. Not done yet.
+     - The row stands out of reach on the analysis of V4, with its five attempts as records,
+       and stays printed as unmet.
      - ``offset`` with 30 seeds (range_drift_mismatch); ``make drift-sensitivity``
    * - F4
      - ``.ci/run`` installs the distribution's Icarus where none is on the PATH. That Icarus
@@ -363,9 +366,10 @@ so those cases name the runs that will cover them.
        the tone peaks 3.6 dB over its settled amplitude about 0.5 us after it closes at tt. The
        design notes say that no window opens then.
      - low
-     - The wake-up work that follows corrects the notes and prints the wake-up figures for
-       power-up with pd low. Not done yet.
-     - ``chain`` or a variant of it at every corner, once built
+     - The notes are corrected. The chain bench powers up with pd low at code 0 and prints
+       powerup_wakeup_us, powerup_peak_db and powerup_cm_us at every corner. The peak is 0.5 to
+       5.6 dB over the corners, and no row judges it.
+     - ``chain`` at every corner
    * - F6
      - Held-out runs: the model agrees with all 64 transistor codes within 0.022 dB at the five
        corners and 0.039 dB between them. With the bias current at ±10 % and the input common
@@ -379,25 +383,27 @@ so those cases name the runs that will cover them.
        mirror are tied there, so it has no loop gain, and the extra tail current is shared by the
        tied loads and the units on vgp (about 1.18 uA a unit against 0.5 uA settled when doubled).
      - high
-     - Any raised tail acts only after the ties open, and the PTAT loop's margin is shown at that
-       tail. Part of the wake-up work that follows.
-     - ``ptat_loop`` at the raised tail; ``chain``, once built
+     - No PTAT tail is raised. The only raised tail tried, the converter OTA's at twice its
+       current, was not kept (59 deg of converter loop margin against 69 deg, and a failed
+       transient at ff_hot).
+     - ``ptat_loop`` and ``converter_loop`` at the tails as built; ``chain``
    * - V2
      - A window that ends on the PTAT branch current alone ends too early with a fast preset (the
        kick sets vgp in about 0.4 us, before the emitters charge) or never with the present
        preset at 125 C, where the held branch stays 1/1.3 under its level.
      - high
-     - The window ends on the later of the branch current, vgc at its preset and a minimum time,
-       with the timer as its longest. Part of the wake-up work that follows.
-     - ``chain`` at every corner, once built
+     - Not built as proposed. The timer alone still ends the window (1.2 to 1.65 us over the
+       corners), because both presets now follow their settled levels. A second threshold on the
+       timer hands vgc from the code-0 loop to the replica converter.
+     - ``chain`` at every corner
    * - V3
      - Matching bought with area slows the wake-up. The PTAT pair's gates are most of the node
        that the window ties and charges, and the forcing unit is also the bleed unit, the itail
        copy and the vgc replica, so lengthening it alone puts the bleeds at about 178 % of the
        sink, and lengthening the family makes vgc 1.5 times slower to preset.
      - high
-     - No area attempt on the drift, and any change to the PTAT pair or the forcing family
-       reruns the wake-up rows. Part of the drift work that follows.
+     - No area attempt was made on the drift, and the PTAT pair and the forcing family are
+       unchanged, so the sampled offset deck stands as before.
      - ``chain``; ``offset`` with 30 seeds (range_drift_mismatch)
    * - V4
      - The drift arithmetic leaves no margin. Halving the variance of the four largest mismatch
@@ -405,9 +411,9 @@ so those cases name the runs that will cover them.
        and perfect matching 0.467 dB, each within a 30-seed estimate's error of 0.5 dB. In the
        24 dB mode the drift doubles to about 1.09 dB under mismatch against 1.0 dB.
      - medium
-     - The 12 dB row stands out of reach with its records, and the 24 dB drift under mismatch is
-       printed from 30 seeds at ss_cold. Part of the drift work and of the 24 dB mode.
-     - ``offset`` with 30 seeds in both modes, once built
+     - The 12 dB row stands out of reach with its five records. The 24 dB drift under mismatch
+       belongs to the 24 dB mode, which is not built yet.
+     - ``offset`` with 30 seeds; in both modes once the 24 dB mode is built
    * - V5
      - The 24 dB mode costs about 0.8 of a one-mode run, not 0.5, because every operating point
        is solved again after wide changes and the benches with 24 dB rows carry about 85 % of the
@@ -417,3 +423,96 @@ so those cases name the runs that will cover them.
        55554c4 on the same machine. The one-mode runs of a2fd7bd and aa3f575 cost 32.3 and
        35.0 % of 55554c4; the 24 dB mode is timed as it is built.
      - whole ``.ci/run`` timed (design notes, Verification cost)
+
+A fifth review compared a whole run with 55554c4, put the specification's 10 mV input DC into the
+benches, woke the chain at three codes and read the 24 dB plan against the built circuit. It added
+the cases G1 to G5 and Y1 to Y5. G1, G3 and Y1 to Y5 belong to the 24 dB work that follows and name
+the runs that will cover them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - With 10 mV of DC at the input the code-0 gain falls 0.6 to 1.4 dB and the code-63 gain 0.4
+       to 0.65 dB, because the core's pair works on about 35 mV of the input stage's amplified DC.
+       A code step then moves the core's differential DC by about 130 mV, and the buffer's
+       high-pass passes it as a 55 mV transient at the output. No gain row ran with input DC.
+     - medium
+     - The offset is to be blocked ahead of the first core, and the gain rows and the chain's code
+       steps run with the DC. The chain bench already carries the 10 mV DC in every transient;
+       the gain rows and the block itself are part of the 24 dB work.
+     - ``chain`` (with DC); ``ac`` and ``linearity`` with DC, once built
+   * - G2
+     - After the pd release the core's common mode moves with the PTAT loop, and the buffer's MIMs
+       pass it onto the follower gates, so the output common mode overshoots to 0.76 V (tt) and
+       0.90 V (ff_cold) against about 0.5 V, and at ss_hot it still drifts 5.5 us after the
+       release. The wake-up rows judged only the tone.
+     - medium
+     - Each follower gate returns to vb through 30 kohm in pd and in the window. The chain bench
+       prints wakeup_cm_us, and the project row wakeup_cm holds it to 2 us. It is met at four
+       corners (1.49 to 1.73 us) and stands out of reach at ss_cold (2.73 us) with its records.
+     - ``chain`` (wakeup_cm) at every corner and codes 0, 32 and 63
+   * - G3
+     - The supply reaches the differential output at -33.7 to -62.7 dB and the output common mode
+       at about -4 dB, and the datasheet gives no supply rejection.
+     - low
+     - PSRR at 1 and 10 MHz and the supply's gain to the output common mode go into the datasheet
+       with the 24 dB work.
+     - the offset deck's samples, once added
+   * - G4
+     - Held-out runs: the figures equal 55554c4's, the model agrees with the transistors at and
+       between the corners, the model settles in an AGC loop in every simulator, the resistors'
+       noise is counted, and the chain recovers from a 30-fold burst within one period.
+     - none
+     - None.
+     - —
+   * - G5
+     - The chain woke only at code 0, and codes 32 and 63 were slower (4.47 and 4.65 us at
+       ss_hot) and peaked higher (about 4.2 dB at ss_cold), because the window preset vgc at its
+       code-0 level.
+     - high
+     - The chain wakes at codes 0, 32 and 63 and the rows judge the worst. Late in the window a
+       replica converter on the DAC's taps presets vgc at the word's level, which leaves 20 to
+       80 mV for the converter after the window at code 63 instead of 150 to 230 mV.
+     - ``chain`` (wakeup_CODE_us, wakeup_CODE_peak_db, wakeup_CODE_cm_us) at every corner
+   * - Y1
+     - With input DC, the interstage high-pass of the 24 dB plan would pass a code step's DC
+       change to the second core, which would compress for 0.6 to 0.9 us (estimate).
+     - high
+     - G1's block placed so that the second core sees only the first core's own offset. Part of
+       the 24 dB work.
+     - ``chain`` with DC in both modes, once built
+   * - Y2
+     - The interstage's return sits at vdd in pd, so at the release the first core's outputs lift
+       the second core's gates up to 0.4 V above vdd (estimate).
+     - high
+     - The interstage gates held on their return in pd and the window, as G2 does in the buffer.
+       Part of the 24 dB work.
+     - ``chain`` in both modes, once built
+   * - Y3
+     - The presets were sized for one core, and wide adds about 3.6 pF to vgc and new PTAT
+       copies would add to vgp.
+     - medium
+     - The loads of vgp and vgc stated in both modes, the preset stepped up with wide, new PTAT
+       currents taken as NMOS copies. Part of the 24 dB work.
+     - ``chain`` in both modes, once built
+   * - Y4
+     - itail has no pd clamp and leaks through the tail fingers, so a second core could take the
+       power-down current past 10 uA (estimate).
+     - medium
+     - Clamps on itail and itail2 in pd, and the powerdown bench in both modes. Part of the 24 dB
+       work. The present powerdown figure is 9.06 uA (ff, 125 C).
+     - ``powerdown`` in both modes, once built
+   * - Y5
+     - The chain's 10 mV tone in the 24 dB mode would drive code 63 near compression, so the
+       function rows would read the range low.
+     - medium
+     - A tone that keeps code 63 at least 6 dB under compression in both modes. Part of the
+       24 dB work.
+     - ``chain`` in both modes, once built

@@ -222,14 +222,14 @@ XMrep_clamp vgp_target wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0
 XMbuf_sink0 buf_tail_gate i_ptat buf_switch vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 ua, two units of the i_ptat diode
 XMbuf_sink1 buf_tail_gate i_ptat buf_switch vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbuf_switch buf_switch wake vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMbuf_diode buf_tail_gate buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_diode buf_tail_gate buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ standard vt with the tail, since an lvt tail leaked into vgp at 125 c and moved the range
 XMbuf_off buf_tail_gate wake vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbuf_tail0 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six diode fingers, 60 ua, so vgp slews near 1.5 v/us and does not dive with the replica's first dip
-XMbuf_tail1 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbuf_tail2 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbuf_tail3 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbuf_tail4 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMbuf_tail5 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_tail0 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ six diode fingers, 60 ua, so vgp slews near 1.5 v/us and does not dive with the replica's first dip
+XMbuf_tail1 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_tail2 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_tail3 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_tail4 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMbuf_tail5 buf_source buf_tail_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMbuf_in_target0 buf_mirror vgp_target buf_source vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ pmos pair, since vgp runs from 0.6 to 1.35 v
 XMbuf_in_target1 buf_mirror vgp_target buf_source vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMbuf_in_target2 buf_mirror vgp_target buf_source vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
