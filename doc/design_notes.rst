@@ -655,6 +655,20 @@ corners.
 Verification cost
 -----------------
 
+The wake-up work broke the budget. A whole ``.ci/run`` on a clean clone of 1f2c2d8, with an empty
+home, took 15 minutes 55 seconds of wall time and 5742 s of user and 131 s of system CPU time on
+8 cores, and a run of 55554c4 started right after it took 15 minutes 3 seconds and 5162 s, so the
+run costs 114 % of 55554c4 against the budget of 37 %. Its run folders (``make run-costs``) give,
+for the sum over the five corners, offset 2604 s (150 runs), model 640 s, chain 391 s, model_corner
+374 s, linearity 280 s and the bit-2 fault 391 s, three to five times the figures of a2fd7bd below,
+so nearly every bench slowed and not only the chain bench, whose deck now runs four transients at a
+4 ns step (75 s at tt in the whole run). One ``signoff sim signoff/scalvo.toml linearity --corner
+tt`` on an idle machine took 17 s of CPU at 20d9190, 56 s at 7185521 (the PTAT source's window
+loop and follower) and 79 s at 1f2c2d8 (the vgc preset), so the window circuits, which carry no
+current outside the window, slow every operating point. Why was not traced; nodes that float
+outside the window (the followers' outputs and supplies, the replicas' emitters) are the first
+suspects. The run was not timed on 2 cores; at this CPU time it would take about 50 minutes there.
+
 A whole ``.ci/run`` on a clean clone of commit a2fd7bd took 4 minutes 19 seconds of wall time and
 1328 s of user and 88 s of system CPU time (23.6 CPU-minutes) on 8 cores, with an empty home. On the
 same machine whole runs of commit 55554c4, the design before the cost work, had taken 4391 and

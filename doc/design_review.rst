@@ -329,7 +329,9 @@ table states.
        the same machine, 32.3 % of it, and of aa3f575 (the same design), 35.0 % of a run of
        55554c4 made right after it, both within the 37 % budget; four runs of the design of
        2d5d440 took 35.5 to 40.8 %, within it in two and over it in two
-       (design notes, Verification cost); ``make run-costs``
+       (design notes, Verification cost); ``make run-costs``. The run of 1f2c2d8, after the
+       wake-up work, took 114 % of a run of 55554c4 made right after it, over the budget, and
+       the cause is open (design notes, Verification cost)
    * - F2
      - Both wake-up rows are missed, 4.22 us at ss_hot and 3.18 dB at ss_cold. The vgp preset
        is a constant current, right only when cold, vgp carries about 40 pF from an OTA with an

@@ -23,7 +23,7 @@ input stage and a source-follower output buffer.
 ## Results
 
 The figures come from the whole `signoff run signoff/scalvo.toml` and `signoff run
-signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit a2fd7bd. In every row,
+signoff/scalvo_core.toml` that `.ci/run` made on a clean clone at commit 1f2c2d8. In every row,
 `exponential_converter` and `gain_core` ran from the C-only extraction of their drawn layout, and
 the other five blocks from their schematics with estimated wire loads. The command's own table
 labels each row "on the schematic", but the run's notes and netlists show the two drawn cells
@@ -32,32 +32,33 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| Gain range, code 0 to 63, 10 MHz | at least 12 dB | 13.20 dB (13.71 dB at tt) | ff_hot | met |
+| Gain range, code 0 to 63, 10 MHz | at least 12 dB | 13.19 dB (13.71 dB at tt) | ff_hot | met |
 | Gain range with wide high (24 dB mode) | at least 24 dB | not measured | | not built, pending |
-| Gain at code 63, 10 MHz | at least 18 dB | 22.20 dB (22.82 dB at tt) | ff_cold | met |
-| -3 dB bandwidth at code 63 | at least 150 MHz | 170 MHz (208 MHz at tt) | ss_hot | met |
+| Gain at code 63, 10 MHz | at least 18 dB | 22.19 dB (22.81 dB at tt) | ff_cold | met |
+| -3 dB bandwidth at code 63 | at least 150 MHz | 169 MHz (206 MHz at tt) | ss_hot | met |
 | Deviation from the least-squares line, 16 codes | at most 0.5 dB | 0.20 dB | ss_cold | met |
 | Smallest gain step, 16 codes | at least 0 dB | 0.185 dB | ss_cold | met |
 | Gain step from code 31 to 32 (major carry) | at least 0 dB | 0.221 dB | ff_cold | met |
 | Change in gain range, -40 to 125 C | at most 0.5 dB | 0.32 dB | ss_cold | met |
 | Change in gain at code 32, -40 to 125 C | at most 2.5 dB | 0.79 dB | ss_cold | met |
-| Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 3.5 mV | ff_cold | met |
-| Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 628 mVpp | ss_cold | met |
-| Power at code 63, 1.8 V, 27 C | at most 5 mW | 2.85 mW | tt | met |
-| Supply current with pd high, 125 C (stretch) | at most 10 uA | 7.9 uA | ff_cold at 125 C | met |
+| Output offset, 10 mV DC in, mean ± 3 sigma of 30 seeds | within ±15 mV | 4.4 mV | ff_cold | met |
+| Output 1 dB compression, code 63, 10 MHz | at least 300 mVpp | 627 mVpp | ss_cold | met |
+| Power at code 63, 1.8 V, 27 C | at most 5 mW | 2.91 mW | tt | met |
+| Supply current with pd high, 125 C (stretch) | at most 10 uA | 9.06 uA | ff_cold at 125 C | met |
 | Input-referred noise, code 63, 10 MHz (stretch, .noise estimate) | at most 10 nV/rtHz | 8.2 nV/rtHz | ss_hot | met |
-| Whole chain in transient, range, typical | at least 12 dB | 13.70 dB | tt | met |
-| Whole chain in transient, range | at least 12 dB | 13.07 dB | ff_hot | met |
-| CMFB loop phase margin, codes 0 and 63 | at least 45 deg | 52.3 deg | ff_hot | met |
-| Converter loop phase margin, codes 0 and 63 | at least 45 deg | 68.2 deg | tt | met |
-| PTAT loop phase margin | at least 45 deg | 57.6 deg | ss_hot | met |
-| PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 6.8 us | ss_hot | met |
-| Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.78 dB | ff_hot | met |
+| Whole chain in transient, range, typical | at least 12 dB | 14.32 dB | tt | met |
+| Whole chain in transient, range | at least 12 dB | 13.33 dB | ff_hot | met |
+| CMFB loop phase margin, codes 0 and 63 | at least 45 deg | 53.4 deg | ff_hot | met |
+| Converter loop phase margin, codes 0 and 63 | at least 45 deg | 69.4 deg | tt | met |
+| PTAT loop phase margin | at least 45 deg | 57.9 deg | ss_hot | met |
+| PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 4.3 us | ss_cold | met |
+| Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.68 dB | ff_hot | met |
 | Cancel pair loop gain, code 63, mean + 3 sigma of 30 seeds | at most 1 (latch) | 0.175 | ff_cold | met |
-| Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.54 dB | ss_cold | not met, pending |
-| Wake-up time, pd release to the code-0 tone within 1 dB | at most 2 us | 4.22 us (3.10 us at tt) | ss_hot | not met, pending |
-| Peak tone after the pd release over its settled amplitude | at most 1 dB | 3.18 dB (0.09 dB at tt) | ss_cold | not met, pending |
-| Wake-up time (stretch) | at most 1 us | 4.22 us | ss_hot | not met |
+| Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.58 dB | ss_cold | out of reach, pending |
+| Wake-up time, pd release to the tone within 1 dB, codes 0, 32 and 63 | at most 2 us | 2.29 us (1.76 us at tt) | ss_hot | out of reach, pending |
+| Peak tone after the pd release over its settled amplitude, codes 0, 32 and 63 | at most 1 dB | 1.59 dB (0.67 dB at tt) | ff_hot | out of reach, pending |
+| Output common mode within 10 mV after the pd release, codes 0, 32 and 63 | at most 2 us | 2.73 us (1.73 us at tt) | ss_cold | out of reach, pending |
+| Wake-up time (stretch) | at most 1 us | 2.29 us | ss_hot | not met |
 | Model against transistors, 16 linearity codes (model) | at most 0.3 dB | 0.021 dB | ff_hot | met |
 | Deviation from the least-squares line, 64 codes (model) | at most 0.5 dB | 0.31 dB | ss_cold | met |
 | Smallest gain step, 64 codes (model) | at least 0 dB | 0.186 dB | ss_cold | met |
@@ -75,24 +76,27 @@ run printed figures without rows:
 
 | Figure | Value | Where |
 |---|---|---|
-| Cancel pair loop gain, code 63, 30 seeds | 0.158 mean, 0.168 highest (latch at 1) | ff_cold |
-| Core differential output resistance over the load halves, code 63, 30 seeds | 1.019 mean, 1.025 highest | ff_cold |
-| Model 1 dB compression, code 63 | 758 mVpp at tt, 605 mVpp lowest | ss_cold |
-| Transistors' 1 dB compression in the model bench, code 63 | 788 mVpp at tt, 637 mVpp lowest | ss_cold |
+| Cancel pair loop gain, code 63, 30 seeds | 0.157 mean, 0.171 highest (latch at 1) | ff_cold |
+| Core differential output resistance over the load halves, code 63, 30 seeds | 1.019 mean, 1.029 highest | ff_cold |
+| Model 1 dB compression, code 63 | 757 mVpp at tt, 604 mVpp lowest | ss_cold |
+| Transistors' 1 dB compression in the model bench, code 63 | 787 mVpp at tt, 636 mVpp lowest | ss_cold |
 
-After a pd release a wake window of about 1.1 us ties the converter's and the PTAT loop's OTA
-inputs and mirrors and presets vgc and vgp, which took the burst from 18.7 dB to 3.2 dB at worst.
-The wake-up rows are still missed, and the design notes give the three attempts and the causes
-that remain. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
+After a pd release a wake window of 1.2 to 1.65 us ties the converter's and the PTAT loop's OTA
+inputs and mirrors, presets vgp from a small replica of the PTAT loop and vgc from a replica of the
+converter that follows the gain word, and holds the output buffer's high-pass nodes. The chain
+bench wakes at codes 0, 32 and 63 and also powers up with pd held low. The three wake-up rows are
+missed at one or two corners each and stand out of reach after three attempts of the wake-up work,
+with their records in `doc/attempts/` and the causes that remain in the design notes. The range
+drift under mismatch stands out of reach on its five attempts. The range drift under mismatch is analysed in `sweeps/drift_sensitivity.txt`
 (`make drift-sensitivity`).
 
-The whole `.ci/run` of a2fd7bd took 4 minutes 19 seconds of wall time and 1416 s of user and
-system CPU time (23.6 CPU-minutes) on 8 cores, against 4380 to 4391 s (73 CPU-minutes) for commit
-55554c4 on the same machine earlier, that is 32.3 % of it, within the 37 % that the plan budgets. A
-second run of the same design, of aa3f575, took 1669 s against 4771 s for 55554c4 run right after
-it, 35.0 %. Runs of one design spread by about 7 % either way, and the machine's speed drifts: the
-design of 2d5d440 took 1558 to 1786 s (35.5 to 40.8 % of 4380 s) in four runs. The run was not
-timed on 2 cores. The cost of each bench is in the design notes (Verification cost).
+The whole `.ci/run` of 1f2c2d8 on a clean clone with an empty home took 15 minutes 55 seconds of
+wall time and 5873 s of user and system CPU time on 8 cores, and a run of 55554c4 made right after
+it on the same machine took 15 minutes 3 seconds and 5162 s. The run costs 114 % of 55554c4, far
+over the 37 % that the plan budgets (aa3f575 took 35.0 %), so the cost part of the wake-up work is
+not met. Every transistor bench got slower, not only the longer chain bench: the linearity bench at
+tt took 17 s at 20d9190, 56 s after the PTAT source's window loop of 7185521 and 79 s now. The
+cause is not traced yet. The cost of each bench is in the design notes (Verification cost).
 
 ## Layout
 
@@ -157,19 +161,20 @@ The model bench also prints the transistors' 1 dB compression at its own corner,
 `compression` bench measures it (code 63, 10 MHz, differential output) but at a reference and three
 amplitudes around the model's 1 dB point, with two more when those do not straddle it. It prints
 `model_p1db_mvpp`, `transistor_p1db_mvpp` and their difference `p1db_difference_mvpp`, which no row
-judges. In the whole run of a2fd7bd, with the drawn cells extracted, the model reads 758.2 mVpp
-against 788.2 mVpp on transistors at tt, and 604.6 against 637.1 mVpp at ss_cold. The datasheet is
+judges. In the whole run of 1f2c2d8, with the drawn cells extracted, the model reads 757.2 mVpp
+against 787.2 mVpp on transistors at tt, and 603.8 against 636.3 mVpp at ss_cold. The datasheet is
 `doc/datasheet.rst`.
 
 ## Commands
 
 The main job runs the whole chain at the typical corner and prints the gain at the 16 sampled
-codes, then the chain's transient from power-up through a code step:
+codes, then the chain's transients: a wake from pd at code 0 with a step to code 63, wakes at
+codes 32 and 63, and a power-up with pd held low:
 
     make chain
 
 It runs through `sweeps/chain.toml`, which holds the two benches and the locked rows on them. The
-wake-up rows on the same chain bench, still missed, are judged by the test command.
+wake-up rows on the same chain bench, which stand out of reach, are judged by the test command.
 
 The test command runs the project's own tests, prints `signoff/pending`, and runs `signoff run` on
 every configuration in `signoff/`:
