@@ -668,6 +668,11 @@ loop and follower) and 79 s at 1f2c2d8 (the vgc preset), so the window circuits,
 current outside the window, slow every operating point. Why was not traced; nodes that float
 outside the window (the followers' outputs and supplies, the replicas' emitters) are the first
 suspects. The run was not timed on 2 cores; at this CPU time it would take about 50 minutes there.
+A second whole ``.ci/run`` on a clean clone, of 8ac60be (documents only since 1f2c2d8), took
+16 minutes 12 seconds and 5894 s of user and 138 s of system CPU time (100.5 CPU-minutes), with the
+same figures and the same five open rows. Against the budget of Verification cost in the plan (at
+most 80 CPU-minutes, 37 % of 55554c4, before the 24 dB mode) it is over by a quarter, and against
+the run of 55554c4 above it is 117 %. The wall time is within 30 minutes on 8 cores.
 
 A whole ``.ci/run`` on a clean clone of commit a2fd7bd took 4 minutes 19 seconds of wall time and
 1328 s of user and 88 s of system CPU time (23.6 CPU-minutes) on 8 cores, with an empty home. On the
