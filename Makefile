@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HEADERS := $(CORNERS:%=build/sweeps/%.spice)
 PYTHON_EXE ?= /opt/eda/bin/python3
 CROSSINGS := ss_cold_high_supply ff_hot_low_supply ss_passives_low_cold ss_passives_low_hot ff_passives_high_cold ff_passives_high_hot
-CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup
+CROSSING_BENCHES := ac linearity temperature cmfb_loop converter_loop ptat_loop startup ptat_disturb
 
 .PHONY: test unit signoff chain sweeps device-table core-gain core-currents drift-sensitivity crossings model-records datasheet-figures run-costs layout layout-png clean
 
@@ -71,11 +71,13 @@ sweeps/drift_sensitivity.txt: sweeps/drift_sensitivity.py build/sweeps/ss_cold.s
 	@mv $@.tmp $@
 
 # each bench's runs go one corner after another, since runs of one bench share a folder
+# the table records missed rows too, since signoff sim exits non-zero on any of them, the
+# pending wide_gain_range of the ac bench included
 build/crossings/%.txt: sweeps/crossings.toml $(wildcard spice/*.spice) benches/%.sp
 	@mkdir -p build/crossings
 	@rm -f $@.tmp
 	@for corner in $(CROSSINGS); do \
-	  signoff sim sweeps/crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 || { tail -20 build/crossings/$*.$$corner.log; exit 1; }; \
+	  signoff sim sweeps/crossings.toml $* --corner $$corner --samples 0 > build/crossings/$*.$$corner.log 2>&1 || echo "$* at $$corner: a row is missed or not measured (build/crossings/$*.$$corner.log)" >&2; \
 	  grep -E '^row ' build/crossings/$*.$$corner.log >> $@.tmp || { echo "no row printed by $* at $$corner" >&2; exit 1; }; \
 	done
 	@mv $@.tmp $@

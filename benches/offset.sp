@@ -25,7 +25,7 @@ Itap_probe xdut.xcore.cancel_tap_n xdut.xcore.cancel_tap_p dc 0 ac 0
 .control
 set num_threads=1
 
-* offset: code 63 with 10 mv dc at the input
+* offset and the ptat start-up kick: code 63 with 10 mv dc at the input
 op
 let offset = 1000*(v(outp) - v(outn))
 let core_dc = v(xdut.core_outp) - v(xdut.core_outn)
@@ -39,6 +39,8 @@ echo "offset_mv = $&offset"
 echo "core_dc_v = $&core_dc"
 echo "core_output_cm_v = $&core_cm"
 echo "output_cm_v = $&output_cm"
+let kick = v(xdut.xptat.kick)
+echo "kick_v = $&kick"
 
 * range: codes 63 and 0 at 10 mhz, with no dc at the input
 alter vsrc_p dc=0

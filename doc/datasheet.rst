@@ -74,6 +74,13 @@ Electrical characteristics
 
 .. include:: datasheet_figures.rst
 
+Two rows on the PTAT generator's start-up are not in these tables, which come from a whole run made
+before they existed. After 100 ns of 2 or 20 uA into the settled vgp, vgp and vgc move at most
+0.00015 mV peak to peak over the last 10 of 25 us (at most 1 mV, worst at ss_hot), and over 30
+seeds the start-up kick's gate sits at 0.82 mV or less at the operating point (at most 0.1 V,
+worst at ff_hot). Both come from ``signoff sim signoff/scalvo.toml`` runs of the ``ptat_disturb``
+and ``offset`` benches with the drawn cells extracted.
+
 Power-down and wake-up
 ----------------------
 
@@ -101,25 +108,25 @@ power-up with pd held low.
      - 1.76
      - 0.67
      - 1.73
-     - 0.67, 2.13, 1.10
+     - 0.67, 2.15, 1.10
    * - ss_cold
      - 1.98
-     - 0.75
+     - 0.76
      - 2.73
      - 1.20, 3.44, 2.33
    * - ss_hot
      - 2.29
-     - 0.52
+     - 0.51
      - 1.72
-     - 0.87, 0.50, 1.41
+     - 0.83, 0.57, 1.46
    * - ff_cold
      - 1.46
-     - 1.14
+     - 1.13
      - 1.73
-     - 1.08, 5.63, 0.81
+     - 1.08, 5.64, 0.81
    * - ff_hot
      - 1.90
-     - 1.59
+     - 1.58
      - 1.49
      - 1.18, 1.84, 1.97
 
@@ -127,8 +134,8 @@ The limits are 2 us, 1 dB and 2 us. The wake-up misses at ss_hot, where the conv
 settles code 63 after the window, the peak misses at code 0 at ff_hot and ff_cold, where vgp sits
 under its level in the window, and the common mode misses at ss_cold, where the core's common mode
 still moves after the window. These rows stand out of reach in the tables above. No row judges the
-power-up figures. The figures are from the ``chain`` bench in the run that the tables name, with
-the drawn converter extracted.
+power-up figures. The figures are from ``signoff sim signoff/scalvo.toml chain --samples 0`` with
+the 1:128 start-up sink, with the drawn converter extracted.
 
 Area
 ----
@@ -175,8 +182,9 @@ Five rows are open in the run that the tables name. The change in gain range fro
 under mismatch (mean + 3 sigma of 30 seeds, at most 0.5 dB) is 0.58 dB at ss_cold. Without
 mismatch the change runs from +0.32 dB at ss_cold through +0.13 dB at tt to -0.26 dB at the ff
 corners, and no sizing knob closes that spread. The wake-up takes 2.29 us at ss_hot against 2 us,
-the tone peaks 1.59 dB over its settled amplitude at ff_hot against 1 dB, and the output common
-mode settles in 2.73 us at ss_cold against 2 us (Power-down and wake-up above). These four rows
+the tone peaks 1.58 dB over its settled amplitude at ff_hot against 1 dB, and the output common
+mode settles in 2.73 us at ss_cold against 2 us (Power-down and wake-up above, from the chain
+bench with the 1:128 start-up sink). These four rows
 stand out of reach after their recorded attempts. The 24 dB mode is not built, so its range row is
 not measured. Every other row is met.
 

@@ -108,6 +108,30 @@ current density.
 (+0.2 mV at -40 C) had hidden the rise of Q1's high injection with temperature. Left as it is,
 since the cancel pair later added 1.3 dB of range.
 
+**Start-up kick re-fired by a small charge on the settled vgp.** At ff with 1.98 V, -40 C and both
+passives high, 2 uA for 100 ns into vgp (7 mV at its peak) set the PTAT loop into a relaxation
+cycle of 1.26 us that did not decay. vgp swung 193 mV and vgc 225 mV peak to peak over the last 10
+of 25 us (``ptat_disturb`` through a private configuration of the crossing with the drawn cells
+extracted; 193 and 238 mV on the schematic), while the five corners settled to under 1 uV. The
+start-up's sense node compares one PTAT unit with a sink from the constant i_ptat diode. The sink
+was 1:32 (w = 0.5, l = 4 um) and carried about 0.36 uA there, while the unit, cold and with high
+resistors, carried 0.355 uA, so sense sat at 1.30 V on the two devices' output resistances, close
+to the kick inverter's threshold. A small rise of vgp took sense through it, the kick pulled vgp
+0.18 V under its level (the cycle's period and depth from a 10 ns rerun of the schematic run), and
+the OTA's 8 uA tail slewed vgp back past its level, where the kick fired again. The sink is now
+1:128 (w = 0.5, l = 16 um, as in the replica loop's start-up), 0.066 to 0.101 uA at the five
+corners and the six crossings against a unit of 0.355 to 0.761 uA, so the unit carries at least 3.5
+times the sink. Over 30 seeds at each of the six crossings sense sat within 50 mV of vdd and the
+kick gate at 0.9 mV or less, 0.31 uV at the failing one (operating points of a private probe deck
+on the schematic). After the change the bench leaves vgp and vgc under 0.2 uV peak to peak at the
+five corners and the six crossings, and 20 uA into vgp, 20 and 50 uA out of it and 50 and 100 uA
+into it settle as well at the failing crossing. The start-up from a 0 V ramp took 2.44 to 4.32 us
+at the five corners, as before, and 2.82 to 3.82 us at the crossings (``make crossings``). The
+offset deck prints the kick gate at its operating point, and the project row
+``ptat_kick_off_mismatch`` holds it under 0.1 V in each of 30 seeds at the five corners (0.82 mV at
+most, at ff_hot). The loop-margin and ramp benches had not shown the fault, because neither moves
+vgp once the loop has settled and the kick is outside the small-signal loop.
+
 Gain core
 ---------
 
@@ -446,10 +470,11 @@ switch leaked about 0.2 uA at ff and 125 C, so the supply current with pd high i
 
 With pd low from power-up the timer also starts empty, so a window opens then too, as at a pd
 release. The chain bench powers up with pd held low at code 0 and prints the three wake-up figures
-for it, timed from the supply's 90 % point (powerup_wakeup_us, powerup_peak_db, powerup_cm_us). In
-the whole run of this change they are 0.67 us, 2.13 dB and 1.10 us at tt, 1.20 us, 3.44 dB and
-2.33 us at ss_cold, 0.87 us, 0.50 dB and 1.41 us at ss_hot, 1.08 us, 5.63 dB and 0.81 us at ff_cold,
-and 1.18 us, 1.84 dB and 1.97 us at ff_hot. No row judges them.
+for it, timed from the supply's 90 % point (powerup_wakeup_us, powerup_peak_db, powerup_cm_us).
+With the 1:128 start-up sink (``signoff sim signoff/scalvo.toml chain --samples 0``, drawn cells
+extracted) they are 0.67 us, 2.15 dB and 1.10 us at tt, 1.20 us, 3.44 dB and 2.33 us at ss_cold,
+0.83 us, 0.57 dB and 1.46 us at ss_hot, 1.08 us, 5.64 dB and 0.81 us at ff_cold, and 1.18 us,
+1.84 dB and 1.97 us at ff_hot. No row judges them.
 
 The design failures met on the way:
 
@@ -605,7 +630,7 @@ Three attempts of this work leave three rows missed at some corners, and each st
 with the records of attempts 4 to 6 (``doc/attempts/wakeup_4.txt`` to ``wakeup_6.txt``), printed
 as unmet with its best figure. ``wakeup_time`` is missed at ss_hot, because at code 63 the
 converter still settles for about 0.65 us (its crossover is near 0.37 MHz there) after a window of
-1.65 us. ``wakeup_peak`` is missed at code 0 at ff_hot (1.59 dB) and ff_cold (1.14 dB), because the
+1.65 us. ``wakeup_peak`` is missed at code 0 at ff_hot (1.58 dB) and ff_cold (1.13 dB), because the
 vgp follower's offset (-22 to -30 mV at the ff corners, from a diode-connected input at
 V_SD = V_SG against its partner near 1 V) leaves vgp under its level through the window. ``wakeup_cm`` is missed at ss_cold, because the
 core's common mode still moves after the window while vgc and vgp take their last steps, and the
@@ -1057,6 +1082,12 @@ plan's estimate, which would bring a whole run near 2550 to 3000 s here against 
 CPU-minutes where 55554c4 took 195 to 240 (about 2740 to 3380 s here), so it must be timed as it is
 built.
 
+**PTAT disturbance bench.** Its two 25 us transients took 43 s of CPU at tt on one thread, with
+the sign-off's start-up file, at a 10 ns step and 14 s at a 50 ns step. The 50 ns step gives the
+1.26 us relaxation cycle 25 points a period, and with the 1:32 sink at the failing crossing it read
+vgp and vgc within 2 % of the 10 ns figures. The bench runs at 50 ns, about 70 s over the five
+corners. The kick row reads the offset deck's first operating point and adds no analysis.
+
 Earlier whole runs, on other machines than this one, took about 20 CPU-minutes on the
 schematic, 115 with both cells extracted (26b80d8), 150 with the model bench (3588251), and 240 and
 195 with the main job, the Verilator build, the transistors' compression and the wake window
@@ -1065,13 +1096,17 @@ schematic, 115 with both cells extracted (26b80d8), 150 with the model bench (35
 Crossings
 ---------
 
-``make crossings`` ran the ac, linearity, temperature, three loop and start-up benches on the
-schematic at six crossings (ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss transistors with
-resistors and capacitors low at 1.62 V, -40 and 125 C; ff transistors with both high at 1.98 V,
--40 and 125 C). Every one of the 66 rows printed there was met (``sweeps/crossings.txt``). The
-lowest figures were a bandwidth of 193 MHz and a CMFB margin of 55.2 deg, both with ff transistors
-and high passives at 125 C, and a range drift of 0.30 dB at ss, -40 C and 1.98 V. No project row
-was added for them.
+``make crossings`` runs the ac, linearity, temperature, three loop, start-up and PTAT disturbance
+benches on the schematic at six crossings (ss at -40 C and 1.98 V; ff at 125 C and 1.62 V; ss
+transistors with resistors and capacitors low at 1.62 V, -40 and 125 C; ff transistors with both
+high at 1.98 V, -40 and 125 C). Of the 84 rows printed in the run with the 1:128 start-up sink
+(``sweeps/crossings.txt``), 78 were met and the six wide_gain_range rows were not measured,
+because the 24 dB mode is not built. The table keeps such rows, since the sign-off command exits
+non-zero on them. The lowest figures were a bandwidth of 196 MHz and a CMFB margin of 54.8 deg,
+both with ff transistors and high passives at 125 C, a range drift of 0.30 dB at ss, -40 C and
+1.98 V, and a start-up of 3.82 us with ff transistors and high passives at -40 C. The PTAT
+disturbance rows were added for the start-up fault at that last crossing (PTAT source, DAC and
+converter).
 
 Schematic against extraction
 ----------------------------

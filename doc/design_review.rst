@@ -342,7 +342,7 @@ table states.
        is held off in the window. vgc is preset by a loop of forcing units whose drains sit at the
        emitters' level and, late in the window, by a replica converter that follows the word; both
        drive vgc through a follower. The worst wake-up is 2.29 us (ss_hot) and the worst peak
-       1.59 dB (ff_hot), and both rows stand out of reach after three attempts of this work, with
+       1.58 dB (ff_hot), and both rows stand out of reach after three attempts of this work, with
        their records.
      - ``chain`` (wakeup_time, wakeup_peak) at every corner and codes 0, 32 and 63
    * - F3
@@ -518,3 +518,9 @@ the runs that will cover them.
      - A tone that keeps code 63 at least 6 dB under compression in both modes. Part of the
        24 dB work.
      - ``chain`` in both modes, once built
+   * - X1
+     - At ff, 1.98 V, -40 C, high passives, 2 uA for 100 ns into vgp re-fired the start-up kick,
+       a lasting 1.26 us cycle.
+     - high
+     - Start-up sense sink 1:128, not 1:32.
+     - ``ptat_disturb``; ``offset`` (kick_v); ``make crossings``

@@ -125,9 +125,9 @@ XMload_diode ota_mirror ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20
 XMload vgp_drive ota_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches the diode
 
 * start-up
-* sense rises once the core conducts, because one unit outruns a sink of about 0.3 ua from i_ptat
+* sense rises once the core conducts, because one unit outruns a sink of about 0.08 ua from i_ptat
 XMsense_up sense vgp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit
-XMsense_down sense i_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=4 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:32 of the diode, so the kick lets go near the cold branch current
+XMsense_down sense i_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:128 of the diode, under a third of the unit at ff, -40 c, high r, so a settled loop keeps the kick off
 XMkick_supply kick_window pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ opens the inverter in power-down
 XMkick_window kick_supply wake kick_window vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ and in the window, where the buffer sets vgp
 XMkick_p kick sense kick_supply vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum logic
@@ -207,7 +207,7 @@ XMrep_load0 vgp_target rep_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 n
 XMrep_load1 vgp_target rep_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * replica start-up
-* the kick lets go at a quarter of the main kick's current, so that an overshoot of the loop does not fire it again
+* the kick lets go at the main kick's ratio, so that an overshoot of the loop does not fire it again
 XMrep_sense_up rep_sense vgp_target vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=16 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMrep_sense_down rep_sense i_ptat vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=16 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1:128 of the diode
 XMrep_kick_supply rep_kick_supply wake_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

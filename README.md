@@ -52,11 +52,13 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | Converter loop phase margin, codes 0 and 63 | at least 45 deg | 69.4 deg | tt | met |
 | PTAT loop phase margin | at least 45 deg | 57.9 deg | ss_hot | met |
 | PTAT start-up, within 1 % after a 0 V supply ramp | at most 10 us | 4.3 us | ss_cold | met |
+| PTAT loop after 100 ns of 2 or 20 uA into vgp, vgp and vgc peak to peak over the last 10 of 25 us | at most 1 mV | 0.00015 mV (vgc) | ss_hot | met |
+| PTAT start-up kick gate at the operating point, each of 30 seeds | at most 0.1 V | 0.82 mV | ff_hot | met |
 | Gain range under mismatch, mean - 3 sigma of 30 seeds | at least 12 dB | 12.68 dB | ff_hot | met |
 | Cancel pair loop gain, code 63, mean + 3 sigma of 30 seeds | at most 1 (latch) | 0.175 | ff_cold | met |
 | Range drift under mismatch, mean + 3 sigma of 30 seeds | at most 0.5 dB | 0.58 dB | ss_cold | out of reach, pending |
 | Wake-up time, pd release to the tone within 1 dB, codes 0, 32 and 63 | at most 2 us | 2.29 us (1.76 us at tt) | ss_hot | out of reach, pending |
-| Peak tone after the pd release over its settled amplitude, codes 0, 32 and 63 | at most 1 dB | 1.59 dB (0.67 dB at tt) | ff_hot | out of reach, pending |
+| Peak tone after the pd release over its settled amplitude, codes 0, 32 and 63 | at most 1 dB | 1.58 dB (0.67 dB at tt) | ff_hot | out of reach, pending |
 | Output common mode within 10 mV after the pd release, codes 0, 32 and 63 | at most 2 us | 2.73 us (1.73 us at tt) | ss_cold | out of reach, pending |
 | Wake-up time (stretch) | at most 1 us | 2.29 us | ss_hot | not met |
 | Model against transistors, 16 linearity codes (model) | at most 0.3 dB | 0.021 dB | ff_hot | met |
@@ -64,15 +66,21 @@ extracted. Worst is the worst over the five corners, which are tt and the ss (1.
 | Smallest gain step, 64 codes (model) | at least 0 dB | 0.186 dB | ss_cold | met |
 | Smallest gain step, 64 codes, model from the corner alone | at least 0 dB | 0.186 dB | ss_cold | met |
 
-The rows under mismatch, the cancel pair row, the major carry, the wake-up rows and the last model
-row are the project's own. The major carry row is the short bench (`carry`, two operating points)
-that the planted top-bit fault reruns. The three model rows compare the real-number model with its
-own transistor run (see Model below), the last one is the short bench that the planted bit-2 fault
-reruns, and the
-datasheet, `doc/datasheet.rst`, gives every row's least, typical and greatest figure. At tt and
-code 63 the stages give 11.0 dB (input stage), 13.4 dB (gain core) and -1.6 dB (output buffer).
-The two stability rows of `scalvo_core.toml` give the same margins on the drawn cells. The same
-run printed figures without rows:
+The rows under mismatch, the cancel pair row, the major carry, the wake-up rows, the two PTAT rows
+after the start-up and the last model row are the project's own. The two PTAT rows came with the
+start-up's 1:128 sense sink, and their figures come from `signoff sim signoff/scalvo.toml
+ptat_disturb --samples 0` and `signoff sim signoff/scalvo.toml offset` on that change, with the
+drawn cells extracted. With that change the start-up and chain benches and the offset deck's
+sampled rows were rerun at the five corners and gave this table's figures, the chain's worst range
+within 0.01 dB. The other benches ran with it only at the crossings (`make crossings`). The major
+carry row is the short bench (`carry`, two operating points) that the planted top-bit fault reruns.
+The three model rows compare the real-number model with its own transistor run (see Model below),
+the last one is the short bench that the planted bit-2 fault reruns, and the datasheet,
+`doc/datasheet.rst`, gives every row's least, typical and greatest figure from the whole run of
+1f2c2d8, which had no PTAT rows after the start-up. At tt and code 63 the stages give 11.0 dB
+(input stage), 13.4 dB (gain core) and -1.6 dB (output buffer). The two stability rows of
+`scalvo_core.toml` give the same margins on the drawn cells. The same run printed figures without
+rows:
 
 | Figure | Value | Where |
 |---|---|---|
