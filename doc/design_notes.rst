@@ -699,6 +699,17 @@ same figures and the same five open rows. Against the budget of Verification cos
 most 80 CPU-minutes, 37 % of 55554c4, before the 24 dB mode) it is over by a quarter, and against
 the run of 55554c4 above it is 117 %. The wall time is within 30 minutes on 8 cores.
 
+A whole ``.ci/run`` on a clean clone of a72137e, which set the PTAT start-up's sense sink to 1:128
+and added the ``ptat_disturb`` bench and the kick row, took 22 minutes 12 seconds of wall time and
+7891 s of user and 154 s of system CPU time (134 CPU-minutes), with the same figures and open rows
+as the runs of that change's benches. Its run folders give offset 3857 s, model 848 s, linearity
+470 s, model_corner 444 s, chain 430 s and ptat_disturb 85 s. No run of 55554c4 was made beside it,
+and two runs of one linearity deck at tt on this machine took 66 and 88 s of CPU, so the run's
+share of 55554c4 is not known. The sink itself costs Newton iterations (``rusage totiter`` on the
+deck's run file with the sign-off's start-up file): the linearity deck at tt takes 39852 with the
+1:128 sink against 36651 with the 1:32 sink, and 36298 to 38912 with sinks of l = 8, 12 and 20 um
+or w = 1 um, so the gmin stepping's path moves with that one device.
+
 A whole ``.ci/run`` on a clean clone of commit a2fd7bd took 4 minutes 19 seconds of wall time and
 1328 s of user and 88 s of system CPU time (23.6 CPU-minutes) on 8 cores, with an empty home. On the
 same machine whole runs of commit 55554c4, the design before the cost work, had taken 4391 and

@@ -104,7 +104,11 @@ it on the same machine took 15 minutes 3 seconds and 5162 s. The run costs 114 %
 over the 37 % that the plan budgets (aa3f575 took 35.0 %), so the cost part of the wake-up work is
 not met. Every transistor bench got slower, not only the longer chain bench: the linearity bench at
 tt took 17 s at 20d9190, 56 s after the PTAT source's window loop of 7185521 and 79 s now. The
-cause is not traced yet. The cost of each bench is in the design notes (Verification cost).
+cause is not traced yet. A whole `.ci/run` of a72137e, with the 1:128 start-up sink and the two
+PTAT rows after the start-up, on a clean clone with an empty home took 22 minutes 12 seconds of
+wall time and 8045 s of user and system CPU time (134 CPU-minutes) on 8 cores, with the figures and
+the five open rows of the table above. No run of 55554c4 was made beside it, so its share of that
+run is not known. The cost of each bench is in the design notes (Verification cost).
 
 ## Layout
 
