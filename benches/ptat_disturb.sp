@@ -18,15 +18,13 @@ Istrike 0 xdut.vgp pulse(0 2u 1u 5n 5n 90n 1)
 set num_threads=1
 save xdut.vgp xdut.vgc xdut.xptat.kick outp outn
 
-* kick gate at the operating point, spans over the last 10 us, worst of the two strikes
+* spans over the last 10 us of each strike, the worst of the two, and the kick gate at the operating point
 * a 50 ns step still gives the 1.26 us relaxation cycle 25 points a period, and reads it as 10 ns does
-set vgp_worst = 0
-set vgc_worst = 0
-set kick_worst = 0
+set vgp_spans = ( )
+set vgc_spans = ( )
 foreach strike 2 20
   alter @istrike[pulse] = [ 0 {$strike}u 1u 5n 5n 90n 1 ]
   tran 10n 25u 0 50n
-  meas tran kick_op find v(xdut.xptat.kick) at=0
   meas tran vgp_span pp v(xdut.vgp) from=15u to=25u
   meas tran vgc_span pp v(xdut.vgc) from=15u to=25u
   let out = v(outp) - v(outn)
@@ -37,26 +35,22 @@ foreach strike 2 20
   let vgc_mv = 1000*vgc_span
   let out_mv = 1000*out_span
   let cm_mv = 1000*cm_span
-  echo "kick_op_v_$strike = $&kick_op"
   echo "vgp_pp_mv_$strike = $&vgp_mv"
   echo "vgc_pp_mv_$strike = $&vgc_mv"
   echo "out_pp_mv_$strike = $&out_mv"
   echo "out_cm_pp_mv_$strike = $&cm_mv"
-  let prior = $vgp_worst
-  if vgp_mv > prior
-    set vgp_worst = "$&vgp_mv"
-  end
-  let prior = $vgc_worst
-  if vgc_mv > prior
-    set vgc_worst = "$&vgc_mv"
-  end
-  let prior = $kick_worst
-  if kick_op > prior
-    set kick_worst = "$&kick_op"
-  end
+  set vgp_spans = ( $vgp_spans "$&vgp_mv" )
+  set vgc_spans = ( $vgc_spans "$&vgc_mv" )
 end
-echo "vgp_pp_mv = $vgp_worst"
-echo "vgc_pp_mv = $vgc_worst"
-echo "kick_op_v = $kick_worst"
+compose vgp_all values $vgp_spans
+compose vgc_all values $vgc_spans
+let vgp_worst = vecmax(vgp_all)
+let vgc_worst = vecmax(vgc_all)
+echo "vgp_pp_mv = $&vgp_worst"
+echo "vgc_pp_mv = $&vgc_worst"
+
+* both strikes start from one operating point
+meas tran kick_op find v(xdut.xptat.kick) at=0
+echo "kick_op_v = $&kick_op"
 .endc
 .end
