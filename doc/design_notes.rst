@@ -708,7 +708,13 @@ and two runs of one linearity deck at tt on this machine took 66 and 88 s of CPU
 share of 55554c4 is not known. The sink itself costs Newton iterations (``rusage totiter`` on the
 deck's run file with the sign-off's start-up file): the linearity deck at tt takes 39852 with the
 1:128 sink against 36651 with the 1:32 sink, and 36298 to 38912 with sinks of l = 8, 12 and 20 um
-or w = 1 um, so the gmin stepping's path moves with that one device.
+or w = 1 um, so the gmin stepping's path moves with that one device. A second whole ``.ci/run`` on
+a clean clone, of 92bf75e (the disturbance bench's worst of two taken with ``vecmax``, the same
+analyses), took 17 minutes 31 seconds and 6452 s of user and 137 s of system CPU time (110
+CPU-minutes), with the same figures and open rows, and its run folders give offset 2987 s,
+linearity 352 s and ptat_disturb 72 s. The two runs of one design differ by a fifth, so neither
+gives the change's own cost beyond the bench and the iterations above. Both are over the plan's 80
+CPU-minutes, and both are within 30 minutes of wall time on 8 cores.
 
 A whole ``.ci/run`` on a clean clone of commit a2fd7bd took 4 minutes 19 seconds of wall time and
 1328 s of user and 88 s of system CPU time (23.6 CPU-minutes) on 8 cores, with an empty home. On the

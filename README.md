@@ -108,7 +108,9 @@ cause is not traced yet. A whole `.ci/run` of a72137e, with the 1:128 start-up s
 PTAT rows after the start-up, on a clean clone with an empty home took 22 minutes 12 seconds of
 wall time and 8045 s of user and system CPU time (134 CPU-minutes) on 8 cores, with the figures and
 the five open rows of the table above. No run of 55554c4 was made beside it, so its share of that
-run is not known. The cost of each bench is in the design notes (Verification cost).
+run is not known. A second whole run, of 92bf75e (the same analyses), took 17 minutes 31 seconds
+and 6589 s (110 CPU-minutes), so runs of one design here differ by a fifth. The cost of each bench
+is in the design notes (Verification cost).
 
 ## Layout
 
